@@ -1,0 +1,64 @@
+* conversion: USB gain at LO 5.5, 6.5 and 8.0 GHz, IF 500 MHz at -20 dBm, DC power
+
+.include ../spice/core.spice
+.include ../spice/mixer.spice
+.include ports.inc
+
+vsupply vdd 0 {vdd}
+xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer
+
+* The servo's output starts each transient where the LO-on runs below found it
+.param vlo_start=0.9
+.ic v(xdut.xbias.vlo_cm)={vlo_start}
+
+.control
+set num_threads=1
+set filetype=binary
+
+op
+let cm_off = (v(ifp) + v(ifn)) / 2
+let vlo_free = v(xdut.xbias.vlo_cm)
+print cm_off vlo_free
+set cm_off = "$&cm_off"
+set vlo_free = "$&vlo_free"
+
+
+foreach flo 5.5g 6.5g 8g
+  alterparam f_lo=$flo
+
+  * settle the LO common mode by secant steps on short LO-on runs
+  set vlo_try = "$vlo_free"
+  set vlo_old = "$vlo_free"
+  set error_old = 0
+  set slope = 0.25
+  set step = 0
+  repeat 3
+    alterparam vlo_start=$vlo_try
+    reset
+    save v(ifp) v(ifn)
+    tran 1p 3n 0 1p
+    let cm = (v(ifp) + v(ifn)) / 2
+    meas tran cm_trial avg cm from=1.5n to=3n
+    let error = cm_trial - ($cm_off)
+    let slope = ($slope)
+    if $step > 0 and abs(($vlo_try) - ($vlo_old)) > 0.1m
+      let slope = (error - ($error_old)) / (($vlo_try) - ($vlo_old))
+    end
+    let vlo_next = ($vlo_try) - error / slope
+    set error_old = "$&error"
+    set vlo_old = "$vlo_try"
+    set slope = "$&slope"
+    set vlo_try = "$&vlo_next"
+    set step = 1
+    destroy
+  end
+
+  alterparam vlo_start=$vlo_try
+  reset
+  save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xbias.vlo_cm) @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids]
+  tran 1p 8n 0 1p
+  echo vlo_settled = $vlo_try
+  write conversion_{$flo}.raw
+  destroy
+end
+.endc

@@ -1,0 +1,41 @@
+"""Input-referred 1 dB compression point from a power sweep."""
+
+import numpy as np
+
+from .errors import MeasurementError
+
+
+def input_p1db(input_dbm, output_dbm, reference_dbm=-30.0, compression_db=1.0):
+    """Available input power (dBm) at which the gain has dropped by compression_db.
+
+    The small-signal gain is taken at the sweep point reference_dbm, which
+    must be in the sweep. The crossing is interpolated linearly in dB between
+    the two points that bracket it. A sweep that never compresses that far
+    raises, because its last point says nothing about the real P1dB.
+    """
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    output_dbm = np.asarray(output_dbm, dtype=float)
+    if input_dbm.ndim != 1 or input_dbm.shape != output_dbm.shape:
+        raise MeasurementError("input and output power must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(input_dbm)) and np.all(np.isfinite(output_dbm))):
+        raise MeasurementError("power sweep holds non-finite values")
+    if np.any(np.diff(input_dbm) <= 0):
+        raise MeasurementError("input power must be strictly increasing")
+
+    matches = np.flatnonzero(np.abs(input_dbm - reference_dbm) < 1e-6)
+    if matches.size != 1:
+        raise MeasurementError(f"reference point {reference_dbm} dBm is not in the sweep")
+    start = int(matches[0])
+
+    gain = output_dbm - input_dbm
+    compression = gain[start] - gain
+    for index in range(start + 1, input_dbm.size):
+        if compression[index] >= compression_db:
+            before = index - 1
+            fraction = ((compression_db - compression[before])
+                        / (compression[index] - compression[before]))
+            return float(input_dbm[before] + fraction * (input_dbm[index] - input_dbm[before]))
+
+    raise MeasurementError(
+        f"gain never falls {compression_db} dB below its value at {reference_dbm} dBm "
+        f"(largest drop {np.max(compression[start:]):.2f} dB up to {input_dbm[-1]} dBm)")

@@ -1,0 +1,176 @@
+"""Figures of the mixer testbenches, printed as 'name = value' for the sign-off run."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import compression, loop, raw, sources, sparam, spectrum
+from .errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = ROOT / "benches" / "ports.inc"
+LOAD_OHM = 100.0
+IF_HZ = 500e6
+WINDOW = (4e-9, 8e-9)
+CM_SETTLED_MV = 2.0
+
+M1 = "i(@n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids])"
+QUAD_P = ("i(@n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids])", "i(@n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids])")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set: run this from a signoff bench")
+    return Path(folder)
+
+
+def supply_volts():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def if_available_dbm():
+    return sources.available_power_dbm(PORTS.read_text(), "vifp", "vifn")
+
+
+def window_mean(time, values):
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    if inside.sum() < 100:
+        raise MeasurementError("too few points in the FFT window")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def operating_point(record):
+    """Means over the FFT window of the nodes and branches that the design review asks for."""
+    plot = record.plot("transient")
+    time = np.asarray(plot["time"], dtype=float)
+    mean = {
+        "d1_v": window_mean(time, plot["v(xdut.d1p)"]),
+        "follower_source_v": window_mean(time, plot["v(xdut.xcore.xgm.fsp)"]),
+        "m1_ma": 1e3 * window_mean(time, plot[M1]),
+        "quad_side_ma": 1e3 * window_mean(time, plot[QUAD_P[0]] + plot[QUAD_P[1]]),
+        "if_cm_current_ua": 1e6 * window_mean(time, -plot["i(edac)"]),
+        "if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2),
+        "vlo_cm_v": window_mean(time, plot["v(xdut.xbias.vlo_cm)"]),
+    }
+    return time, plot, mean
+
+
+def tones_at(time, plot, f_lo):
+    return spectrum.mixer_tones(time, plot["v(rfout)"], np.zeros_like(plot["v(rfout)"]), f_lo, IF_HZ,
+                                WINDOW[0], WINDOW[1], LOAD_OHM)
+
+
+def cm_off_volts(folder, log="run.log"):
+    """The IF common mode of the LO-off operating point, as the deck printed it."""
+    for line in (folder / log).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "cm_off" and words[1] == "=":
+            return float(words[2])
+    raise MeasurementError(f"{folder / log}: no cm_off line")
+
+
+def check_settled(mean, cm_off, label):
+    shift_mv = 1e3 * (mean["if_cm_v"] - cm_off)
+    show(f"if_cm_shift_{label}_mv", shift_mv)
+    if abs(shift_mv) > CM_SETTLED_MV:
+        raise MeasurementError(f"{label}: IF common mode moved {shift_mv:.2f} mV from its LO-off value, "
+                               "so the servo had not settled")
+
+
+def conversion():
+    folder = run_folder()
+    available = if_available_dbm()
+    cm_off = cm_off_volts(folder)
+    gains = {}
+    for label, name, f_lo in (("5g5", "5.5g", 5.5e9), ("6g5", "6.5g", 6.5e9), ("8g", "8g", 8.0e9)):
+        record = raw.read(folder / f"conversion_{name}.raw")
+        time, plot, mean = operating_point(record)
+        check_settled(mean, cm_off, label)
+        result = tones_at(time, plot, f_lo)
+        gains[label] = result.upper_dbm - available
+        show(f"usb_gain_{label}_db", gains[label])
+        show(f"lsb_{label}_dbc", result.image_dbc)
+        show(f"carrier_{label}_dbc", result.carrier_dbc)
+        for key, value in mean.items():
+            show(f"{key}_{label}", value)
+        if label == "6g5":
+            supply = window_mean(time, -plot["i(vsupply)"])
+            show("pdc_mw", 1e3 * supply * supply_volts())
+    show("usb_gain_7g_db", gains["6g5"])
+    show("usb_gain_min_db", min(gains.values()))
+
+
+def p1db():
+    folder = run_folder()
+    base = if_available_dbm()
+    if abs(base + 20.0) > 0.05:
+        raise MeasurementError(f"the IF source gives {base:.2f} dBm, not -20 dBm")
+    cm_off = cm_off_volts(folder)
+    levels = [-30] + list(range(-22, -9))
+    outputs = []
+    for level in levels:
+        record = raw.read(folder / f"p1db_{level}.raw")
+        time, plot, mean = operating_point(record)
+        check_settled(mean, cm_off, f"{-level}dbm")
+        outputs.append(tones_at(time, plot, 6.5e9).upper_dbm)
+        if level == -16:
+            inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+            quad = plot[QUAD_P[0]] + plot[QUAD_P[1]]
+            show("quad_least_ma_16dbm", 1e3 * float(np.min(quad[inside])))
+            show("d1_least_v_16dbm", float(np.min(plot["v(xdut.d1p)"][inside])))
+            for key, value in mean.items():
+                show(f"{key}_16dbm", value)
+    gain = np.array(outputs) - np.array(levels)
+    for level, value in zip(levels, gain):
+        show(f"gain_{-level}dbm_db", value)
+    show("ip1db_dbm", compression.input_p1db(levels, outputs, reference_dbm=-30.0))
+
+
+def s11():
+    folder = run_folder()
+    plot = raw.read(folder / "s11.raw").plot("ac")
+    frequency = np.real(plot["frequency"])
+    # the source current flows from its + node (the EMF side) through it, so into the pin it is -I
+    worst, frequency_worst = sparam.worst_s11_db(frequency, plot["v(ifp)"] - plot["v(ifn)"], -(plot["i(vifp)"] - plot["i(vifn)"]) / 2,
+                                10e6, 510e6, z0=100.0)
+    show("s11_max_db", worst)
+    show("s11_worst_mhz", frequency_worst / 1e6)
+
+
+def loop_margin(stem):
+    folder = run_folder()
+    names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)")}[stem]
+    forward, returned, branch = names
+    voltage = raw.read(folder / f"{stem}_voltage.raw").plot("ac")
+    current = raw.read(folder / f"{stem}_current.raw").plot("ac")
+    frequency = np.real(voltage["frequency"])
+    voltage_ratio = -voltage[returned] / voltage[forward]
+    # injected 1 A into the forward node: the forward path takes 1 - I(branch), the return side gives -I(branch)
+    current_ratio = -(-current[branch]) / (1.0 - current[branch])
+    margin, crossing = loop.phase_margin(frequency, loop.middlebrook(voltage_ratio, current_ratio))
+    show("phase_margin_deg", margin)
+    show("unity_gain_mhz", crossing / 1e6)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m meas.post conversion|p1db|s11|loop|cm_loop")
+    what = argv[1]
+    if what in ("loop", "cm_loop"):
+        loop_margin(what)
+    else:
+        {"conversion": conversion, "p1db": p1db, "s11": s11}[what]()
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,8 @@
+* mixer: core, bias, trim DAC and coupling
+
+.subckt mixer ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd vss
+xcore ifp ifn d1p d1n lgp lgn outp outn pb_fb nb_ls pb_inj vdd vss core
+xbias vdd vss ifp ifn pb_fb pb_inj nb_ls nb_dac vlo_p vlo_n vcm_if cal_en cal_dir bias
+xdac t4 t3 t2 t1 t0 d1p d1n nb_dac vdd vss trim_dac
+xac lop lon lgp lgn outp outn rfp rfn vlo_p vlo_n vss ac_coupling
+.ends mixer

@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from meas import MeasurementError, compression
+
+LOAD = 50.0
+SWEEP = np.array([-30.0] + list(range(-22, -9)), dtype=float)
+
+
+def amplitude(power_dbm):
+    return np.sqrt(2 * LOAD * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def power_dbm(peak):
+    return 10 * np.log10(peak ** 2 / (2 * LOAD) / 1e-3)
+
+
+def third_order(input_dbm, p1db_dbm, gain=10.0):
+    # out = G (a - c a^3) is exactly 1 dB compressed at a1 when c a1^2 = 1 - 10^(-1/20).
+    cubic = (1 - 10 ** (-1 / 20)) / amplitude(p1db_dbm) ** 2
+    peak = amplitude(input_dbm)
+    return power_dbm(gain * (peak - cubic * peak ** 3))
+
+
+def test_known_third_order_curve():
+    result = compression.input_p1db(SWEEP, third_order(SWEEP, -15.3))
+    assert result == pytest.approx(-15.3, abs=0.2)
+
+
+def test_never_compresses():
+    with pytest.raises(MeasurementError, match="never falls"):
+        compression.input_p1db(SWEEP, SWEEP + 20.0)
+
+
+def test_compression_just_short_of_1db():
+    # A true P1dB of -9.6 dBm lies beyond the sweep, so the last point must not pass.
+    output = third_order(SWEEP, -9.6)
+    assert (output[0] - SWEEP[0]) - (output[-1] - SWEEP[-1]) < 1.0
+    with pytest.raises(MeasurementError):
+        compression.input_p1db(SWEEP, output)
+
+
+def test_reference_point_missing():
+    with pytest.raises(MeasurementError, match="reference"):
+        compression.input_p1db(SWEEP[1:], third_order(SWEEP[1:], -15.3))
