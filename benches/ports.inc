@@ -1,10 +1,11 @@
 * Test fixture around the mixer: DAC, LO source, balun, code and calibration drivers
 
-.param if_emf=44.7m f_if=500meg lo_emf=0.316 f_lo=6.5g if_rsource=50 lo_rsource=50 if_offset=0
+.param if_emf=44.7m f_if=500meg lo_emf=0.316 f_lo=6.5g if_rsource=50 lo_rsource=50 if_offset=0 dac_cm_error=0
 .param code4=1 code3=0 code2=0 code1=0 code0=0 cal_enable=0 cal_direction=0
 
-* DAC, its common mode buffered from vcm_if
-edac ifcm 0 vcm_if 0 1
+* DAC, its common mode buffered from vcm_if with the buffer's error
+edac dac_buffer 0 vcm_if 0 1
+vdac_error ifcm dac_buffer {dac_cm_error}
 vifp ifp_emf ifcm dc {if_offset/2} ac 1 sin({if_offset/2} {if_emf} {f_if})
 rifp ifp_emf ifp {if_rsource}
 vifn ifn_emf ifcm dc {-if_offset/2} ac 1 180 sin({-if_offset/2} {-if_emf} {f_if})

@@ -133,7 +133,13 @@ def p1db():
     gain = np.array(outputs) - np.array(levels)
     for level, value in zip(levels, gain):
         show(f"gain_{-level}dbm_db", value)
-    show("ip1db_dbm", compression.input_p1db(levels, outputs, reference_dbm=-30.0))
+    # A mixer that has not lost 1 dB at the top of the sweep is reported at the top level, a lower bound
+    if np.all(gain > gain[0] - 1.0):
+        show("ip1db_lower_bound", 1)
+        show("ip1db_dbm", levels[-1])
+    else:
+        show("ip1db_lower_bound", 0)
+        show("ip1db_dbm", compression.input_p1db(levels, outputs, reference_dbm=-30.0))
 
 
 def s11():

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/ac_coupling.py; edit the script, not this file} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=lop}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=lon}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=lgp}

@@ -1,0 +1,180 @@
+"""Writes xschem/bias.sch from the device table below: python3 xschem/bias.py xschem/bias.sch"""
+import sys
+
+PORTS = ["vdd", "vss", "ifp", "ifn", "pb_fb", "pb_inj", "nb_ls", "nb_dac",
+         "vlo_p", "vlo_n", "vcm_if", "cal_en", "cal_dir"]
+
+P = dict(
+    rb_l="78u", bm_l="1u", bm_scale=1.0,        # beta multiplier resistor length, 3 bends
+    rdac_l="104.4u",     # dac reference resistor length, 3 bends
+    fb_sink_w="8u", fb_sink_ng=4,
+    inj_sink_w="10u", inj_sink_ng=5,
+    ls_src_w="72u", ls_src_ng=18,
+    cal_sink_w="5u", cal_sink_ng=2,
+    cal_src_w="11.6u", cal_src_ng=2,
+    ota_tail_w="4u", ota_tail_ng=2,
+    amp_tail_w="4u", amp_tail_ng=1,
+    cd1r="10u", cvcm="50u", cout="50u",
+    rleak_l="96u", rleak_b=7, ota_p_w="64u", ota_p_ng=16,
+)
+if len(sys.argv) > 2:
+    for item in sys.argv[2:]:
+        key, value = item.split("=")
+        P[key] = type(P[key])(value) if not isinstance(P[key], str) else value
+
+groups = []
+
+
+def group(title):
+    groups.append((title, []))
+
+
+def nmos(name, w, l, ng, d, g, s, b, note):
+    groups[-1][1].append(("nmos", name, dict(w=w, l=l, ng=ng), dict(D=d, G=g, S=s, B=b), note))
+
+
+def pmos(name, w, l, ng, d, g, s, b, note):
+    groups[-1][1].append(("pmos", name, dict(w=w, l=l, ng=ng), dict(D=d, G=g, S=s, B=b), note))
+
+
+def res(model, name, w, l, plus, minus, body, note, bends=0):
+    groups[-1][1].append((model, name, dict(w=w, l=l, b=bends, body=body), dict(P=plus, M=minus), note))
+
+
+def cmim(name, w, l, top, bottom, note):
+    groups[-1][1].append(("cmim", name, dict(w=w, l=l), dict(P=top, M=bottom), note))
+
+
+# beta multiplier
+group("constant-gm reference")
+nmos("MB1", f"{8*P['bm_scale']:.3g}u", P["bm_l"], 4, "nbias", "nbias", "vss", "vss", "1x, sets Vov for I = V(rb)/R")
+nmos("MB2", f"{32*P['bm_scale']:.3g}u", P["bm_l"], 16, "pbias", "nbias", "rb", "vss", "4x of MB1")
+res("rsil", "RB", "1u", P["rb_l"], "rb", "vss", "vss", "sets about 48 uA, tune by l", bends=3)
+pmos("MP1", "16u", "1u", 8, "pbias", "pbias", "vdd", "vdd", "1:1 mirror, long L for PSRR")
+pmos("MP2", "16u", "1u", 8, "nbias", "pbias", "vdd", "vdd", "1:1 with MP1")
+
+group("start-up")
+pmos("MS2", "0.5u", "10u", 1, "su", "vss", "vdd", "vdd", "weak pull-up, under 1 uA")
+nmos("MS3", "2u", "1u", 1, "su", "nbias", "vss", "vss", "holds su low once running")
+nmos("MS1", "1u", "0.5u", 1, "pbias", "su", "vss", "vss", "kicks pbias low at power-up")
+
+group("core mirror references")
+nmos("MNF", f"{float(P['fb_sink_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["fb_sink_ng"], "pb_fb", "nbias", "vss", "vss", "48 uA into the pb_fb diode")
+pmos("MPF", "5u", "0.3u", 1, "pb_fb", "pb_fb", "vdd", "vdd", "1:48 of M11, one finger")
+nmos("MNI", f"{float(P['inj_sink_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["inj_sink_ng"], "pb_inj", "nbias", "vss", "vss", "62.5 uA into the pb_inj diode")
+pmos("MPI", "5u", "0.3u", 1, "pb_inj", "pb_inj", "vdd", "vdd", "1:24 of M7, one finger")
+pmos("MPL", P["ls_src_w"], "1u", P["ls_src_ng"], "nb_ls", "pbias", "vdd", "vdd", "200 uA into the nb_ls diode")
+nmos("MNL", "4u", "0.3u", 1, "nb_ls", "nb_ls", "vss", "vss", "1:6 of M13, one finger")
+
+group("dac unit current")
+for index in range(8):
+    top = ["vdd", "div1", "div2", "div3", "div4", "div5", "div6", "vdac"][index]
+    bottom = ["div1", "div2", "div3", "div4", "div5", "div6", "vdac", "vss"][index]
+    res("rppd", f"RD{index + 1}", "0.5u", "20u", top, bottom, "vss", "vdd/8 divider, 8 equal units" if index == 0 else "divider unit")
+pmos("MA5", P["amp_tail_w"], "1u", P["amp_tail_ng"], "atail", "pbias", "vdd", "vdd", "amplifier tail, about 10 uA")
+pmos("MA1", "2u", "1u", 1, "aout_b", "vdac", "atail", "atail", "input pair")
+pmos("MA2", "2u", "1u", 1, "ngdac", "vrdac", "atail", "atail", "input pair")
+nmos("MA3", "2u", "2u", 1, "aout_b", "aout_b", "vss", "vss", "mirror load")
+nmos("MA4", "2u", "2u", 1, "ngdac", "aout_b", "vss", "vss", "mirror load")
+cmim("CA", "10u", "10u", "ngdac", "vss", "dominant pole of the dac loop")
+nmos("MNR", "40u", "1u", 8, "pdac", "ngdac", "vrdac", "vss", "forces vdd/8 across RDAC")
+res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vss", "vss", "I = vdd/8/R = 48 uA, tune by l", bends=3)
+pmos("MPD", "32u", "1u", 8, "pdac", "pdac", "vdd", "vdd", "diode of the dac mirror")
+pmos("MPM", "32u", "1u", 8, "nb_dac", "pdac", "vdd", "vdd", "1:1 copy into the nb_dac diode")
+nmos("MND", "8u", "1u", 4, "nb_dac", "nb_dac", "vss", "vss", "four dac units, 4 x 12 uA")
+
+group("1:8 replica of one mixer half")
+nmos("M1R", "20u", "0.13u", 4, "d1r", "vcm_if", "vss", "vss", "1:8 of M1")
+pmos("M7R", "15u", "0.3u", 3, "d1r", "pb_inj", "vdd", "vdd", "1:8 of M7")
+nmos("MDR", "4u", "1u", 2, "d1r", "nb_dac", "vss", "vss", "two dac units, 31/16 of the mid code")
+nmos("M3R", "10u", "0.13u", 2, "vlo_r", "vlo_r", "d1r", "vss", "1:4 of one switch, diode")
+pmos("MPS", "22.4u", "0.3u", 4, "vlo_r", "pb_inj", "vdd", "vdd", "250 uA; wider than 1:6 of M7 for its low Vsd")
+pmos("M9R", "50u", "0.13u", 10, "vss", "d1r", "fsr", "fsr", "1:8 of M9")
+pmos("M11R", "30u", "0.3u", 6, "fsr", "pb_fb", "vdd", "vdd", "1:8 of M11")
+for index in range(8):
+    top = "fsr" if index == 0 else f"rf{index}"
+    bottom = "vcm_if" if index == 7 else f"rf{index + 1}"
+    res("rsil", f"RFR{index + 1}", "2u", "30u", top, bottom, "vss", "8 x RF in series" if index == 0 else "RF copy")
+nmos("M13R", "3u", "0.3u", 1, "vcm_if", "nb_ls", "vss", "vss", "1:8 of M13")
+cmim("CR", P["cd1r"], P["cd1r"], "d1r", "vss", "dominant pole of the replica loop")
+if P["cvcm"] != "0":
+    cmim("CV", P["cvcm"], P["cvcm"], "vcm_if", "vss", "holds vcm_if quiet")
+
+group("common-mode servo")
+res("rppd", "RSP", "0.5u", "38u", "ifp", "ifcm", "vss", "20k sense")
+res("rppd", "RSN", "0.5u", "38u", "ifn", "ifcm", "vss", "20k sense")
+nmos("MO5", f"{float(P['ota_tail_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["ota_tail_ng"], "otail", "nbias", "vss", "vss", "tail, about 24 uA")
+nmos("MO1", "20u", "0.5u", 4, "oa", "ifcm", "otail", "vss", "weak inversion, low Vgs for headroom")
+nmos("MO2", "20u", "0.5u", 4, "ob", "vcm_if", "otail", "vss", "matched to MO1")
+pmos("MO3", P["ota_p_w"], "2u", P["ota_p_ng"], "oa", "oa", "vdd", "vdd", "load diode")
+pmos("MO4", P["ota_p_w"], "2u", P["ota_p_ng"], "ob", "ob", "vdd", "vdd", "load diode")
+pmos("MO6", P["ota_p_w"], "2u", P["ota_p_ng"], "vlo_cm", "ob", "vdd", "vdd", "1:1 source to the output")
+pmos("MO7", P["ota_p_w"], "2u", P["ota_p_ng"], "oc2", "oa", "vdd", "vdd", "1:1 to the output sink")
+nmos("MO8", "4u", "2u", 2, "oc1", "oc1", "vss", "vss", "sink mirror diode")
+nmos("MO8C", "4u", "2u", 2, "oc2", "oc2", "oc1", "vss", "cascode diode")
+nmos("MO9", "4u", "2u", 2, "oc3", "oc1", "vss", "vss", "1:1 sink to the output")
+nmos("MO9C", "4u", "2u", 2, "vlo_cm", "oc2", "oc3", "vss", "cascode, raises the output resistance")
+cmim("CO", P["cout"], P["cout"], "vlo_cm", "vss", "dominant pole, sets 2 MHz")
+res("rppd", "RLK", "0.5u", P["rleak_l"], "vlo_cm", "vlo_r", "vss", "centres vlo_cm on vlo_r", bends=P["rleak_b"])
+res("rppd", "RCP", "0.5u", "28u", "vlo_cm", "vlo_p", "vss", "R_cal, 15k")
+res("rppd", "RCN", "0.5u", "28u", "vlo_cm", "vlo_n", "vss", "R_cal, 15k")
+
+group("calibration")
+pmos("MIP", "1u", "0.13u", 1, "cal_dir_b", "cal_dir", "vdd", "vdd", "inverter")
+nmos("MIN", "0.5u", "0.13u", 1, "cal_dir_b", "cal_dir", "vss", "vss", "inverter")
+pmos("MJP", "1u", "0.13u", 1, "cal_en_b", "cal_en", "vdd", "vdd", "inverter")
+nmos("MJN", "0.5u", "0.13u", 1, "cal_en_b", "cal_en", "vss", "vss", "inverter")
+nmos("MK", f"{float(P['cal_sink_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["cal_sink_ng"], "ck1", "nbias", "vss", "vss", "30 uA, 0.45 V across R_cal")
+nmos("MKE", "2u", "0.13u", 1, "ck2", "cal_en", "ck1", "vss", "enable switch, short L leaks least here")
+nmos("MKN", "4u", "0.13u", 1, "vlo_n", "cal_dir", "ck2", "vss", "steers to vlo_n")
+nmos("MKP", "4u", "0.13u", 1, "vlo_p", "cal_dir_b", "ck2", "vss", "steers to vlo_p")
+pmos("MC", P["cal_src_w"], "1u", P["cal_src_ng"], "cc1", "pbias", "vdd", "vdd", "returns the sink current to vlo_cm")
+pmos("MCE", "4u", "0.13u", 1, "vlo_cm", "cal_en_b", "cc1", "vdd", "enable switch")
+
+
+def fmt_params(kind, name, params):
+    if kind in ("nmos", "pmos"):
+        model = f"sg13_lv_{kind}"
+        return f"name={name} l={params['l']} w={params['w']} ng={params['ng']} m=1 model={model} spiceprefix=X"
+    if kind in ("rsil", "rppd"):
+        return (f"name={name} w={params['w']} l={params['l']} model={kind} body={params['body']} "
+                f"spiceprefix=X b={params['b']} m=1")
+    if kind == "cmim":
+        return f"name={name} model=cap_cmim w={params['w']} l={params['l']} m=1 spiceprefix=X"
+    raise ValueError(kind)
+
+
+SYMBOL = dict(nmos="sg13g2_pr/sg13_lv_nmos.sym", pmos="sg13g2_pr/sg13_lv_pmos.sym",
+              rsil="sg13g2_pr/rsil.sym", rppd="sg13g2_pr/rppd.sym", cmim="sg13g2_pr/cap_cmim.sym")
+PIN_XY = dict(
+    nmos=dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
+    pmos=dict(S=(20, -30), G=(-20, 0), D=(20, 30), B=(20, 0)),
+    rsil=dict(P=(0, -30), M=(0, 30)), rppd=dict(P=(0, -30), M=(0, 30)),
+    cmim=dict(P=(0, -30), M=(0, 30)),
+)
+
+lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+         "T {Written by xschem/bias.py; edit the script, not this file} -400 -700 0 0 0.3 0.3 {}"]
+for index, port in enumerate(PORTS):
+    lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+
+label_count = 0
+per_row = 8
+y_group = 0
+for title, devices in groups:
+    lines.append(f"T {{{title}}} 0 {y_group - 110} 0 0 0.4 0.4 {{}}")
+    for index, (kind, name, params, nets, note) in enumerate(devices):
+        x = 300 * (index % per_row)
+        y = y_group + 260 * (index // per_row)
+        lines.append(f"C {{{SYMBOL[kind]}}} {x} {y} 0 0 {{{fmt_params(kind, name, params)}}}")
+        for pin, (dx, dy) in PIN_XY[kind].items():
+            label_count += 1
+            flip = 0 if pin == "G" else 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label_count} lab={nets[pin]}}}")
+        lines.append(f"T {{{note}}} {x - 60} {y + 50} 0 0 0.2 0.2 {{}}")
+    rows = (len(devices) + per_row - 1) // per_row
+    y_group += 260 * rows + 200
+
+out = sys.argv[1] if len(sys.argv) > 1 else "bias.sch"
+with open(out, "w") as handle:
+    handle.write("\n".join(lines) + "\n")
