@@ -7,9 +7,10 @@
 vsupply vdd 0 {vdd}
 xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer
 
-* The servo's output starts each transient where the LO-on runs below found it
-.param vlo_start=0.9
-.ic v(xdut.xbias.vlo_cm)={vlo_start}
+* The servo's output starts each transient where the LO-on runs below found it. Its sensed input
+* starts at the LO-off value too, so the amplifier is not driven into its rail while the output is held.
+.param vlo_start=0.9 sense_start=0.6
+.ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start}
 
 .control
 set num_threads=1
@@ -18,6 +19,8 @@ set filetype=binary
 op
 let cm_off = (v(ifp) + v(ifn)) / 2
 let vlo_free = v(xdut.xbias.vlo_cm)
+let sense_free = v(xdut.xbias.ifcm)
+alterparam sense_start=$&sense_free
 print cm_off vlo_free
 set cm_off = "$&cm_off"
 set vlo_free = "$&vlo_free"
@@ -26,7 +29,7 @@ set vlo_free = "$&vlo_free"
 foreach flo 5.5g 6.5g 8g
   alterparam f_lo=$flo
 
-  * settle the LO common mode by secant steps on short LO-on runs
+  * settle the LO common mode by secant steps on 5 ns LO-on runs
   set vlo_try = "$vlo_free"
   set vlo_old = "$vlo_free"
   set error_old = 0
@@ -36,9 +39,9 @@ foreach flo 5.5g 6.5g 8g
     alterparam vlo_start=$vlo_try
     reset
     save v(ifp) v(ifn)
-    tran 1p 3n 0 1p
+    tran 1p 5n 0 1p
     let cm = (v(ifp) + v(ifn)) / 2
-    meas tran cm_trial avg cm from=1.5n to=3n
+    meas tran cm_trial avg cm from=3n to=5n
     let error = cm_trial - ($cm_off)
     let slope = ($slope)
     if $step > 0 and abs(($vlo_try) - ($vlo_old)) > 0.1m

@@ -7,8 +7,8 @@
 vsupply vdd 0 {vdd}
 xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer
 
-.param vlo_start=0.9
-.ic v(xdut.xbias.vlo_cm)={vlo_start}
+.param vlo_start=0.9 sense_start=0.6
+.ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start}
 
 .control
 set num_threads=1
@@ -17,9 +17,13 @@ set filetype=binary
 op
 let cm_off = (v(ifp) + v(ifn)) / 2
 let vlo_free = v(xdut.xbias.vlo_cm)
+let sense_free = v(xdut.xbias.ifcm)
+alterparam sense_start=$&sense_free
 print cm_off vlo_free
 set cm_off = "$&cm_off"
 set vlo_try = "$&vlo_free"
+set slope = 0.25
+set trials = 3
 
 
 alterparam f_lo=6.5g
@@ -28,18 +32,18 @@ foreach level -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
   let emf = 44.7m * exp(2.302585093 * ($level + 20) / 20)
   alterparam if_emf=$&emf
 
-  * settle the LO common mode by secant steps on short LO-on runs
+  * settle the LO common mode by secant steps on 5 ns LO-on runs; each level after the first
+  * starts from the last one's setting and slope, and one step is enough there
   set vlo_old = "$vlo_try"
   set error_old = 0
-  set slope = 0.25
   set step = 0
-  repeat 3
+  repeat $trials
     alterparam vlo_start=$vlo_try
     reset
     save v(ifp) v(ifn)
-    tran 1p 3n 0 1p
+    tran 1p 5n 0 1p
     let cm = (v(ifp) + v(ifn)) / 2
-    meas tran cm_trial avg cm from=1.5n to=3n
+    meas tran cm_trial avg cm from=3n to=5n
     let error = cm_trial - ($cm_off)
     let slope = ($slope)
     if $step > 0 and abs(($vlo_try) - ($vlo_old)) > 0.1m
@@ -54,6 +58,7 @@ foreach level -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
     destroy
   end
 
+  set trials = 1
   alterparam vlo_start=$vlo_try
   reset
   save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xbias.vlo_cm) @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm6.nsg13_lv_nmos[ids]

@@ -19,7 +19,7 @@ CM_SETTLED_MV = 2.0
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 SETTLE = """
-  * settle the LO common mode by secant steps on short LO-on runs
+  * settle the LO common mode by secant steps on 5 ns LO-on runs
   set vlo_old = "$vlo_try"
   set error_old = 0
   set slope = 0.25
@@ -28,9 +28,9 @@ SETTLE = """
     alterparam vlo_start=$vlo_try
     reset
     save v(ifp) v(ifn)
-    tran 1p 3n 0 1p
+    tran 1p 5n 0 1p
     let cm = (v(ifp) + v(ifn)) / 2
-    meas tran cm_trial avg cm from=1.5n to=3n
+    meas tran cm_trial avg cm from=3n to=5n
     let error = cm_trial - ($cm_off)
     let slope = ($slope)
     if $step > 0 and abs(($vlo_try) - ($vlo_old)) > 0.1m
@@ -65,8 +65,8 @@ def head():
         f'.include "{ROOT}/benches/ports.inc"',
         "vsupply vdd 0 {vdd}",
         "xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer",
-        ".param vlo_start=0.9",
-        ".ic v(xdut.xbias.vlo_cm)={vlo_start}",
+        ".param vlo_start=0.9 sense_start=0.6",
+        ".ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start}",
     ])
 
 
@@ -94,7 +94,8 @@ def transient_deck(code_trimmed):
             "reset", "op",
             "let cm_off = (v(ifp) + v(ifn)) / 2", f"echo cm_off_{label} = $&cm_off",
             'set cm_off = "$&cm_off"',
-            "let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"', "destroy",
+            "let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"',
+            "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free", "destroy",
             SETTLE,
             "alterparam vlo_start=$vlo_try", "reset", "save time v(rfout) v(ifp) v(ifn)", "tran 1p 8n 0 1p", f"write carrier_{label}.raw", "destroy"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -104,14 +105,16 @@ def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+    messages = folder / f"{name}.stderr"
+    # stderr apart, so that model warnings cannot split a printed line
+    with open(log, "w") as output, open(messages, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors,
                               env=os.environ | {"PDK": "ihp-sg13g2"}, check=False)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or ERROR.search(text):
-        found = ERROR.search(text)
+    found = ERROR.search(text) or ERROR.search(messages.read_text(errors="replace"))
+    if done.returncode != 0 or found:
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}"
-                               + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log}")
+                               + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log} and {messages}")
     return text
 
 

@@ -62,6 +62,13 @@ def operating_point(record):
         "if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2),
         "vlo_cm_v": window_mean(time, plot["v(xdut.xbias.vlo_cm)"]),
     }
+    # movement of the servo output across the window: near zero once the servo has settled
+    middle = (WINDOW[0] + WINDOW[1]) / 2
+    early = (time >= WINDOW[0]) & (time <= middle)
+    late = (time >= middle) & (time <= WINDOW[1])
+    vlo = plot["v(xdut.xbias.vlo_cm)"]
+    mean["vlo_cm_drift_mv"] = 1e3 * (float(np.trapezoid(vlo[late], time[late]) / (time[late][-1] - time[late][0]))
+                                      - float(np.trapezoid(vlo[early], time[early]) / (time[early][-1] - time[early][0])))
     return time, plot, mean
 
 

@@ -3,7 +3,7 @@ import sys
 
 lo_side = float(sys.argv[1]) if len(sys.argv) > 1 else 30.0       # um, square MIM
 rf_side = float(sys.argv[2]) if len(sys.argv) > 2 else 45.0       # um, square MIM
-bias_length = float(sys.argv[3]) if len(sys.argv) > 3 else 19.0   # um, rppd at w=0.5u
+bias_length = float(sys.argv[3]) if len(sys.argv) > 3 else 3.6    # um, rppd at w=0.5u
 gate_wire = sys.argv[4] if len(sys.argv) > 4 else "10f"
 rf_wire = sys.argv[5] if len(sys.argv) > 5 else "30f"
 
@@ -54,7 +54,13 @@ text(-60, -260, "Gate bias")
 for column, (bias_net, gate) in enumerate((("vlo_p", "lgp"), ("vlo_n", "lgn"))):
     two_pin(RPPD, f"name=R{column + 1} w=0.5e-6 l={bias_length:g}e-6 model=rppd body=vss spiceprefix=X b=0 m=1",
             600 * column, -120, bias_net, gate,
-            f"{bias / 1000:.0f} kohm, gate settles to 1 % in about 65 ns" if column == 0 else "matches R1")
+            f"{bias / 1000:.0f} kohm into the bypass, gate mean settles in about 3 ns" if column == 0 else "matches R1")
+
+# LO bias bypass, so the gate mean settles through the small gate resistor alone
+for column, bias_net in enumerate(("vlo_p", "vlo_n")):
+    two_pin(CMIM, f"name=C{column + 9} model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X",
+            300 + 600 * column, -120, bias_net, "vss",
+            "1.94 pF bypass of the LO bias" if column == 0 else "matches C9")
 
 # RF output coupling, bottom plate on the 50 ohm side
 text(-60, 40, "RF output coupling")

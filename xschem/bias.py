@@ -6,16 +6,16 @@ PORTS = ["vdd", "vss", "ifp", "ifn", "pb_fb", "pb_inj", "nb_ls", "nb_dac",
 
 P = dict(
     rb_l="78u", bm_l="1u", bm_scale=1.0,        # beta multiplier resistor length, 3 bends
-    rdac_l="104.4u",     # dac reference resistor length, 3 bends
+    rdac_l="75u",     # dac reference resistor length, 3 bends
     fb_sink_w="8u", fb_sink_ng=4,
     inj_sink_w="10u", inj_sink_ng=5,
     ls_src_w="72u", ls_src_ng=18,
     cal_sink_w="5u", cal_sink_ng=2,
     cal_src_w="11.6u", cal_src_ng=2,
-    ota_tail_w="4u", ota_tail_ng=2,
+    ota_tail_w="16u", ota_tail_ng=8,
     amp_tail_w="4u", amp_tail_ng=1,
     cd1r="10u", cvcm="50u", cout="50u",
-    rleak_l="96u", rleak_b=7, ota_p_w="64u", ota_p_ng=16,
+    rleak_l="96u", rleak_b=7, ota_p_w="128u", ota_p_ng=32,
 )
 if len(sys.argv) > 2:
     for item in sys.argv[2:]:
@@ -78,15 +78,15 @@ nmos("MA3", "2u", "2u", 1, "aout_b", "aout_b", "vss", "vss", "mirror load")
 nmos("MA4", "2u", "2u", 1, "ngdac", "aout_b", "vss", "vss", "mirror load")
 cmim("CA", "10u", "10u", "ngdac", "vss", "dominant pole of the dac loop")
 nmos("MNR", "40u", "1u", 8, "pdac", "ngdac", "vrdac", "vss", "forces vdd/8 across RDAC")
-res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vss", "vss", "I = vdd/8/R = 48 uA, tune by l", bends=3)
+res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vss", "vss", "I = vdd/8/R = 67 uA, sets the 0.69 mV step; tune by l", bends=3)
 pmos("MPD", "32u", "1u", 8, "pdac", "pdac", "vdd", "vdd", "diode of the dac mirror")
 pmos("MPM", "32u", "1u", 8, "nb_dac", "pdac", "vdd", "vdd", "1:1 copy into the nb_dac diode")
-nmos("MND", "8u", "1u", 4, "nb_dac", "nb_dac", "vss", "vss", "four dac units, 4 x 12 uA")
+nmos("MND", "16u", "1u", 4, "nb_dac", "nb_dac", "vss", "vss", "four dac units, 4 x 17 uA")
 
 group("1:8 replica of one mixer half")
 nmos("M1R", "20u", "0.13u", 4, "d1r", "vcm_if", "vss", "vss", "1:8 of M1")
 pmos("M7R", "15u", "0.3u", 3, "d1r", "pb_inj", "vdd", "vdd", "1:8 of M7")
-nmos("MDR", "4u", "1u", 2, "d1r", "nb_dac", "vss", "vss", "two dac units, 31/16 of the mid code")
+nmos("MDR", "8u", "1u", 2, "d1r", "nb_dac", "vss", "vss", "two dac units, 31/16 of the mid code")
 nmos("M3R", "10u", "0.13u", 2, "vlo_r", "vlo_r", "d1r", "vss", "1:4 of one switch, diode")
 pmos("MPS", "22.4u", "0.3u", 4, "vlo_r", "pb_inj", "vdd", "vdd", "250 uA; wider than 1:6 of M7 for its low Vsd")
 pmos("M9R", "50u", "0.13u", 10, "vss", "d1r", "fsr", "fsr", "1:8 of M9")
@@ -103,17 +103,17 @@ if P["cvcm"] != "0":
 group("common-mode servo")
 res("rppd", "RSP", "0.5u", "38u", "ifp", "ifcm", "vss", "20k sense")
 res("rppd", "RSN", "0.5u", "38u", "ifn", "ifcm", "vss", "20k sense")
-nmos("MO5", f"{float(P['ota_tail_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["ota_tail_ng"], "otail", "nbias", "vss", "vss", "tail, about 24 uA")
-nmos("MO1", "20u", "0.5u", 4, "oa", "ifcm", "otail", "vss", "weak inversion, low Vgs for headroom")
-nmos("MO2", "20u", "0.5u", 4, "ob", "vcm_if", "otail", "vss", "matched to MO1")
+nmos("MO5", f"{float(P['ota_tail_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["ota_tail_ng"], "otail", "nbias", "vss", "vss", "tail, about 94 uA for servo loop gain")
+nmos("MO1", "40u", "0.5u", 8, "oa", "ifcm", "otail", "vss", "weak inversion, low Vgs for headroom")
+nmos("MO2", "40u", "0.5u", 8, "ob", "vcm_if", "otail", "vss", "matched to MO1")
 pmos("MO3", P["ota_p_w"], "2u", P["ota_p_ng"], "oa", "oa", "vdd", "vdd", "load diode")
 pmos("MO4", P["ota_p_w"], "2u", P["ota_p_ng"], "ob", "ob", "vdd", "vdd", "load diode")
 pmos("MO6", P["ota_p_w"], "2u", P["ota_p_ng"], "vlo_cm", "ob", "vdd", "vdd", "1:1 source to the output")
 pmos("MO7", P["ota_p_w"], "2u", P["ota_p_ng"], "oc2", "oa", "vdd", "vdd", "1:1 to the output sink")
-nmos("MO8", "4u", "2u", 2, "oc1", "oc1", "vss", "vss", "sink mirror diode")
-nmos("MO8C", "4u", "2u", 2, "oc2", "oc2", "oc1", "vss", "cascode diode")
-nmos("MO9", "4u", "2u", 2, "oc3", "oc1", "vss", "vss", "1:1 sink to the output")
-nmos("MO9C", "4u", "2u", 2, "vlo_cm", "oc2", "oc3", "vss", "cascode, raises the output resistance")
+nmos("MO8", "16u", "2u", 8, "oc1", "oc1", "vss", "vss", "sink mirror diode")
+nmos("MO8C", "16u", "2u", 8, "oc2", "oc2", "oc1", "vss", "cascode diode")
+nmos("MO9", "16u", "2u", 8, "oc3", "oc1", "vss", "vss", "1:1 sink to the output")
+nmos("MO9C", "16u", "2u", 8, "vlo_cm", "oc2", "oc3", "vss", "cascode, raises the output resistance")
 cmim("CO", P["cout"], P["cout"], "vlo_cm", "vss", "dominant pole, sets 2 MHz")
 res("rppd", "RLK", "0.5u", P["rleak_l"], "vlo_cm", "vlo_r", "vss", "centres vlo_cm on vlo_r", bends=P["rleak_b"])
 res("rppd", "RCP", "0.5u", "28u", "vlo_cm", "vlo_p", "vss", "R_cal, 15k")

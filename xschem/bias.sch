@@ -176,10 +176,10 @@ C {lab_pin.sym} 1780 1640 0 0 {name=l94 lab=ngdac}
 C {lab_pin.sym} 1820 1670 0 1 {name=l95 lab=vrdac}
 C {lab_pin.sym} 1820 1640 0 1 {name=l96 lab=vss}
 T {forces vdd/8 across RDAC} 1740 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=104.4u model=rsil body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=75u model=rsil body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2100 1610 0 1 {name=l97 lab=vrdac}
 C {lab_pin.sym} 2100 1670 0 1 {name=l98 lab=vss}
-T {I = vdd/8/R = 48 uA, tune by l} 2040 1690 0 0 0.2 0.2 {}
+T {I = vdd/8/R = 67 uA, sets the 0.69 mV step; tune by l} 2040 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MPD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} -20 1900 0 0 {name=l100 lab=pdac}
@@ -192,12 +192,12 @@ C {lab_pin.sym} 280 1900 0 0 {name=l104 lab=pdac}
 C {lab_pin.sym} 320 1930 0 1 {name=l105 lab=nb_dac}
 C {lab_pin.sym} 320 1900 0 1 {name=l106 lab=vdd}
 T {1:1 copy into the nb_dac diode} 240 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MND l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MND l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1870 0 1 {name=l107 lab=nb_dac}
 C {lab_pin.sym} 580 1900 0 0 {name=l108 lab=nb_dac}
 C {lab_pin.sym} 620 1930 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 620 1900 0 1 {name=l110 lab=vss}
-T {four dac units, 4 x 12 uA} 540 1950 0 0 0.2 0.2 {}
+T {four dac units, 4 x 17 uA} 540 1950 0 0 0.2 0.2 {}
 T {1:8 replica of one mixer half} 0 2250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2360 0 0 {name=M1R l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2330 0 1 {name=l111 lab=d1r}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 280 2360 0 0 {name=l116 lab=pb_inj}
 C {lab_pin.sym} 320 2390 0 1 {name=l117 lab=d1r}
 C {lab_pin.sym} 320 2360 0 1 {name=l118 lab=vdd}
 T {1:8 of M7} 240 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2360 0 0 {name=MDR l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2360 0 0 {name=MDR l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2330 0 1 {name=l119 lab=d1r}
 C {lab_pin.sym} 580 2360 0 0 {name=l120 lab=nb_dac}
 C {lab_pin.sym} 620 2390 0 1 {name=l121 lab=vss}
@@ -296,67 +296,67 @@ C {sg13g2_pr/rppd.sym} 300 3340 0 0 {name=RSN w=0.5u l=38u model=rppd body=vss s
 C {lab_pin.sym} 300 3310 0 1 {name=l165 lab=ifn}
 C {lab_pin.sym} 300 3370 0 1 {name=l166 lab=ifcm}
 T {20k sense} 240 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3340 0 0 {name=MO5 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3340 0 0 {name=MO5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3310 0 1 {name=l167 lab=otail}
 C {lab_pin.sym} 580 3340 0 0 {name=l168 lab=nbias}
 C {lab_pin.sym} 620 3370 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 620 3340 0 1 {name=l170 lab=vss}
-T {tail, about 24 uA} 540 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3340 0 0 {name=MO1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, about 94 uA for servo loop gain} 540 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3340 0 0 {name=MO1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3310 0 1 {name=l171 lab=oa}
 C {lab_pin.sym} 880 3340 0 0 {name=l172 lab=ifcm}
 C {lab_pin.sym} 920 3370 0 1 {name=l173 lab=otail}
 C {lab_pin.sym} 920 3340 0 1 {name=l174 lab=vss}
 T {weak inversion, low Vgs for headroom} 840 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3340 0 0 {name=MO2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3340 0 0 {name=MO2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3310 0 1 {name=l175 lab=ob}
 C {lab_pin.sym} 1180 3340 0 0 {name=l176 lab=vcm_if}
 C {lab_pin.sym} 1220 3370 0 1 {name=l177 lab=otail}
 C {lab_pin.sym} 1220 3340 0 1 {name=l178 lab=vss}
 T {matched to MO1} 1140 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3340 0 0 {name=MO3 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3340 0 0 {name=MO3 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3310 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1480 3340 0 0 {name=l180 lab=oa}
 C {lab_pin.sym} 1520 3370 0 1 {name=l181 lab=oa}
 C {lab_pin.sym} 1520 3340 0 1 {name=l182 lab=vdd}
 T {load diode} 1440 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3340 0 0 {name=MO4 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3340 0 0 {name=MO4 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 3310 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 1780 3340 0 0 {name=l184 lab=ob}
 C {lab_pin.sym} 1820 3370 0 1 {name=l185 lab=ob}
 C {lab_pin.sym} 1820 3340 0 1 {name=l186 lab=vdd}
 T {load diode} 1740 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=MO6 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=MO6 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 3310 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 2080 3340 0 0 {name=l188 lab=ob}
 C {lab_pin.sym} 2120 3370 0 1 {name=l189 lab=vlo_cm}
 C {lab_pin.sym} 2120 3340 0 1 {name=l190 lab=vdd}
 T {1:1 source to the output} 2040 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MO7 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MO7 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} -20 3600 0 0 {name=l192 lab=oa}
 C {lab_pin.sym} 20 3630 0 1 {name=l193 lab=oc2}
 C {lab_pin.sym} 20 3600 0 1 {name=l194 lab=vdd}
 T {1:1 to the output sink} -60 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MO8 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MO8 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3570 0 1 {name=l195 lab=oc1}
 C {lab_pin.sym} 280 3600 0 0 {name=l196 lab=oc1}
 C {lab_pin.sym} 320 3630 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 320 3600 0 1 {name=l198 lab=vss}
 T {sink mirror diode} 240 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MO8C l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MO8C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3570 0 1 {name=l199 lab=oc2}
 C {lab_pin.sym} 580 3600 0 0 {name=l200 lab=oc2}
 C {lab_pin.sym} 620 3630 0 1 {name=l201 lab=oc1}
 C {lab_pin.sym} 620 3600 0 1 {name=l202 lab=vss}
 T {cascode diode} 540 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MO9 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MO9 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3570 0 1 {name=l203 lab=oc3}
 C {lab_pin.sym} 880 3600 0 0 {name=l204 lab=oc1}
 C {lab_pin.sym} 920 3630 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 920 3600 0 1 {name=l206 lab=vss}
 T {1:1 sink to the output} 840 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=MO9C l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=MO9C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3570 0 1 {name=l207 lab=vlo_cm}
 C {lab_pin.sym} 1180 3600 0 0 {name=l208 lab=oc2}
 C {lab_pin.sym} 1220 3630 0 1 {name=l209 lab=oc3}

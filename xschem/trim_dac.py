@@ -43,7 +43,7 @@ ports = ["t4", "t3", "t2", "t1", "t0", "d1p", "d1n", "nb_dac", "vdd", "vss"]
 for index, port in enumerate(ports):
     lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
-switch_unit = float(sys.argv[1]) if len(sys.argv) > 1 else 0.25
+switch_unit = float(sys.argv[1]) if len(sys.argv) > 1 else 0.35
 
 for bit in range(5):
     units = 2 ** bit
@@ -69,8 +69,8 @@ for bit in range(5):
          f"matches MSP{bit}")
 
     # unit current sources by fingers
-    nmos(f"MU{bit}", x, 60, f"{2 * units}u", "1u", units, tail, "nb_dac", "vss", "vss",
-         f"{units} unit{'s' if units > 1 else ''} of 2u/1u, mirrors the 4-unit bias diode")
+    nmos(f"MU{bit}", x, 60, f"{4 * units}u", "1u", units, tail, "nb_dac", "vss", "vss",
+         f"{units} unit{'s' if units > 1 else ''} of 4u/1u, mirrors the 4-unit bias diode")
 
 # wire loads
 lines.append(f"C {{{CPARA}}} 4600 -120 0 0 {{name=C1 model=cparasitic C=5f spiceprefix=X}}")

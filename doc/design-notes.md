@@ -1,0 +1,66 @@
+# Design notes
+
+Each design failure met so far, with its cause and fix, and the attempts on any row still missed.
+Figures are from the schematic at the typical corner unless a line says otherwise, and name the
+run that made them (`signoff sim signoff/mixer.toml BENCH --corner tt`).
+
+## Circuit
+
+**Follower too weak at L = 0.3 um.** A PMOS of L = 0.3 um carries about 2.6 uA/um at |Vgs| = 0.5 V,
+so 1.1 mA needed over 400 um and still gave 1/gm near 110 ohm. The follower M9/M10 moved to
+L = 0.13 um, 400 um wide in 80 fingers, where it carries 1.1 mA at |Vgs| near 0.5 V with 1/gm near
+60 ohm. RF (about 108 ohm) was then chosen with the loop gain A near 2 for R0 near 50 ohm.
+
+**The follower loop can't be broken inside gm_stage.** The loop runs from the IF pin through M1,
+its drain, M9 and RF back to the pin, all inside one cell, and an ideal source inside the IP is not
+allowed. gm_stage therefore brings the follower gates out as fgp/fgn, which the core ties to
+d1p/d1n. The loop bench wires the blocks itself and puts the Middlebrook injection there. The
+block table of the architecture lists no such ports. ac_coupling also gained a vss port, for the
+substrate terminal of its rppd resistors and its wire loads.
+
+**DAC step 0.50 mV against 0.69 mV.** The first bias set the unit current at 12 uA, which gave
+a step of 0.496 mV and a range of +/-7.6 mV at the pins (dac_range, tt). The pin-referred gain of
+the transconductor with the source attached is lower than the plan's gm1. The unit current was
+raised to about 17 uA by shortening RDAC from 104.4 um to 75 um, which gives 0.694 mV and
++/-10.6 mV (dac_range, tt). The unit device went from 2u/1u to 4u/1u at the same time, because at
+17 uA the narrow unit would have left saturation at d1 = 0.2 V.
+
+**Servo too slow and too weak.** With a 23 uA amplifier the common-mode servo crossed unity at
+0.70 MHz (cm_loop, tt), under the planned 1 to 5 MHz, and its DC gain left the IF common mode
+several mV from its LO-off value once the LO ran. The amplifier's tail went to 94 uA with wider
+input and mirror devices. The loop now crosses at 2.2 MHz with 72 degrees of margin (cm_loop, tt).
+
+**Gain moves 2 dB with the DAC common mode.** With the DAC common mode 20 mV above vcm_if the
+servo forces 0.7 mA a side out of the DAC, the M1 drain falls from 0.28 to 0.21 V and the USB gain
+falls from -5.2 to -6.9 dB at 6 GHz (conversion at dac_cm_error = +0.02, tt). 20 mV below, the
+drain rises to 0.35 V and the gain improves by 0.9 dB. The row usb_gain_dac_cm still holds at tt,
+but the margin at ss_cold is small. The fix named in the second review (the replica setting the
+level shift from its own M1 drain) would also take this up.
+
+## Benches
+
+**The servo was judged before it settled.** Each transient starts from an LO-off operating point.
+A running LO lifts the quad's common source by about 90 mV and the servo, with a time constant
+near 70 ns, lowers the LO common mode to match. An 8 ns run sees almost none of that. The benches
+now find the LO common mode with the LO running by three secant steps on 5 ns runs and start the
+final run there, holding the servo output with an initial condition.
+
+**The held servo output kicked the amplifier.** Holding only the servo output in the operating
+point left the amplifier's input 10 mV off balance, so it sat at its rail and pushed the output
+up by 1 to 2 mV/ns after the release. The IF common mode in the FFT window then read 1.6 to 2.1 mV
+above its LO-off value (p1db, tt), against the 2 mV bound. The sensed input node is now held at
+its LO-off value as well, so the amplifier starts balanced. The window's drift of the servo
+output is printed (vlo_cm_drift_mv) to show how far from settled a run is.
+
+**ngspice control traps.** A `save` list is dropped by `alterparam` and `reset`, so it is given
+again before each analysis. Vectors made by `let` live in the plot of the last analysis, so values
+that must outlive it are kept in `set` variables. A negative value substituted as `$x` after a
+minus sign reads as `- -0.1` and fails, so substitutions are put in parentheses.
+
+**Carrier log lines split by model warnings.** The rppd model's warnings on stderr landed inside a
+printed line of the calibration sweep, so a code's swing could not be read. The carrier command
+now keeps stderr in its own file.
+
+**Compression beyond the sweep.** At tt the gain moves by less than 0.2 dB up to -10 dBm, so the
+1 dB point lies above the sweep. The p1db bench then reports -10 dBm as a lower bound and says so
+(ip1db_lower_bound = 1).
