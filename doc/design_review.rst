@@ -88,8 +88,10 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - The M1 drain follows the difference of the NMOS and PMOS thresholds, so fast NMOS with slow
        PMOS takes it about 80 mV below its ss_cold level, which no corner of the table covers.
      - high
-     - Open. The replica should set the level shift so that its own M1 drain sits at the
-       target, and gain and compression need own rows at the kit's skewed MOS corners.
+     - Open. The case holds: the conversion bench with the kit's fs MOS section (fast NMOS,
+       slow PMOS) at 1.2 V and 27 C puts the M1 drain at 0.215 V against 0.280 V at tt, and the
+       gain at 6 GHz falls by 0.3 dB. The replica should set the level shift so that its own M1
+       drain sits at the target, and gain and compression need own rows at the skewed sections.
      - listed in signoff/pending.
    * - 13
      - The start-up row compared the bias with its own final value, so a bias that never starts

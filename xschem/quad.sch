@@ -39,11 +39,11 @@ C {lab_pin.sym} 1120 230 0 0 {name=l15 lab=d1n}
 C {lab_pin.sym} 1120 200 0 0 {name=l16 lab=vss}
 T {matches M3} 1140 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=RL1 w=4e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=RL1 w=4e-6 l=85e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l18 lab=outp}
-T {about 125 ohm: 0.25 V drop at 2 mA; 4 um wide for the current} 220 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 500 0 0 0 {name=RL2 w=4e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {about 150 ohm: 0.3 V drop at 2 mA leaves the switches saturated; 4 um wide for the current} 220 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 500 0 0 0 {name=RL2 w=4e-6 l=85e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 500 30 0 0 {name=l20 lab=outn}
 T {matches RL1} 520 -10 0 0 0.2 0.2 {}

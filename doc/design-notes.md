@@ -64,3 +64,9 @@ now keeps stderr in its own file.
 **Compression beyond the sweep.** At tt the gain moves by less than 0.2 dB up to -10 dBm, so the
 1 dB point lies above the sweep. The p1db bench then reports -10 dBm as a lower bound and says so
 (ip1db_lower_bound = 1).
+
+## Kit checks
+
+rsil and rppd make thermal noise in .noise: a 695 ohm rsil and a 2.7 kohm rppd gave 3.39 and
+6.61 nV/rtHz, their 4kTR values. rsil keeps its temperature coefficient: the same resistor reads
+695 ohm at 27 C and 821 ohm at 85 C, +3100 ppm/K. Both were one-off decks outside the project.
