@@ -90,7 +90,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - high
      - Open. The case holds: the conversion bench with the kit's fs MOS section (fast NMOS,
        slow PMOS) at 1.2 V and 27 C puts the M1 drain at 0.215 V against 0.280 V at tt, and the
-       gain at 6 GHz falls by 0.3 dB. The replica should set the level shift so that its own M1
+       gain at 6 GHz falls by 0.3 dB. The p1db bench there still loses only 0.3 dB at -10 dBm,
+       with the drain at 0.13 V at the crest of -16 dBm. The replica should set the level shift so that its own M1
        drain sits at the target, and gain and compression need own rows at the skewed sections.
      - listed in signoff/pending.
    * - 13

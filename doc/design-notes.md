@@ -37,6 +37,21 @@ drain rises to 0.35 V and the gain improves by 0.9 dB. The row usb_gain_dac_cm s
 but the margin at ss_cold is small. The fix named in the second review (the replica setting the
 level shift from its own M1 drain) would also take this up.
 
+**Quad loads raised to 150 ohm.** The first full corner run (before this change) gave a USB gain
+of -6.47 dB at ss_cold, and -8.41 dB at ss_cold with the DAC common mode 20 mV high, against
+the -8 dB of the own row usb_gain_dac_cm. RL went from 70 to 85 um of rsil (125 to 150 ohm),
+which gave -8.01 dB in that case (a one-off conversion run at ss_cold, dac_cm_error = +0.02, with
+the longer loads). This is the first attempt on usb_gain_dac_cm. The cause is the M1 drain: with
+the DAC 20 mV high it sits at 0.157 V at ss_cold and the quad keeps 1.35 mA of its 2 mA.
+
+**Carrier after trim.** The first corner run trimmed 30 samples to 32.1 to 59.5 dBc. Four samples
+missed 35 dBc (tt sample 9 at 34.2, ss_cold sample 9 at 33.1, ff_hot samples 5 and 9 at 33.9
+and 32.1). In tt sample 9 the calibration swing at the chosen code is 11 % of a step, so the DC
+null is good and the residual carrier comes from elsewhere. The likely source is the threshold
+mismatch of the 40u/0.13u switches, which moves the switching instants and is not seen by a DC
+null. This is the first record on carrier_trimmed. Larger switches or a longer L trade LO
+drive and d1 capacitance, and are left for the corner and mismatch work.
+
 ## Benches
 
 **The servo was judged before it settled.** Each transient starts from an LO-off operating point.
