@@ -21,14 +21,17 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        level shift that would make up for it does not fit the power budget.
      - high
      - M9/M10 sit in their own n-wells tied to their sources, in moderate inversion at 1.1 mA. The
-       level shift is 1.2 mA a side through RF and counted in the power.
+       level shift through RF, about 1.6 mA a side at tt, is set by the drain control of row 12
+       and counted in the power.
      - conversion and p1db print V(d1), the follower source and the M1 and quad currents;
        ss_cold runs of every row.
    * - 2
      - A mirrored DAC unit current moves as 1/(mu R), so the 5-bit DAC cannot hold both a step
        under 0.75 mV and a range over +/-10 mV at every corner.
      - high
-     - The unit current is a fraction of vdd across rsil, so the step follows vdd alone.
+     - The unit current is a fraction of vdd across a reference resistor, so the step follows
+       vdd. The resistor is a quarter rsil and three quarters rppd, whose temperature coefficient
+       is near zero, so that the step also tracks the pin transconductance over temperature.
      - own rows dac_step and dac_range; carrier_trimmed with 10 samples a corner.
    * - 3
      - With 1 mA a side in the quad, a -16 dBm IF cuts each half off every cycle and M1 enters
@@ -88,12 +91,13 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - The M1 drain follows the difference of the NMOS and PMOS thresholds, so fast NMOS with slow
        PMOS takes it about 80 mV below its ss_cold level, which no corner of the table covers.
      - high
-     - Open. The case holds: the conversion bench with the kit's fs MOS section (fast NMOS,
-       slow PMOS) at 1.2 V and 27 C puts the M1 drain at 0.215 V against 0.280 V at tt, and the
-       gain at 6 GHz falls by 0.3 dB. The p1db bench there still loses only 0.3 dB at -10 dBm,
-       with the drain at 0.13 V at the crest of -16 dBm. The replica should set the level shift so that its own M1
-       drain sits at the target, and gain and compression need own rows at the skewed sections.
-     - listed in signoff/pending.
+     - The case held: with the fs section at 1.14 V and -20 C the M1 drain sat at 0.188 V,
+       against 0.266 V at tt. A small amplifier in bias now holds the replica's M1 drain at vdd/4
+       by adding the same extra current to the level-shift sink M13 and the follower source M11,
+       so M9 keeps its current and only the drop across RF moves. The drain then sits between
+       0.29 and 0.32 V at tt, ss_cold, ff_hot and fs at 1.14 V and -20 C.
+     - own rows usb_gain_skewed and ip1db_skewed (the skewed bench runs conversion and p1db with
+       the kit's fs and sf sections at each corner's supply, temperature and passives).
    * - 13
      - The start-up row compared the bias with its own final value, so a bias that never starts
        passed.
@@ -106,5 +110,6 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        by about 60 mV.
      - medium
      - The DAC common-mode tolerance is stated as +/-20 mV, and the bench fixture carries the
-       error as a parameter.
+       error as a parameter. The drain control of row 12 adds the margin: the drain starts near
+       0.3 V at every corner, and with the DAC 20 mV high it stays above 0.23 V.
      - own rows usb_gain_dac_cm and ip1db_dac_cm at -20 and +20 mV.

@@ -6,16 +6,17 @@ PORTS = ["vdd", "vss", "ifp", "ifn", "pb_fb", "pb_inj", "nb_ls", "nb_dac",
 
 P = dict(
     rb_l="78u", bm_l="1u", bm_scale=1.0,        # beta multiplier resistor length, 3 bends
-    rdac_l="75u",     # dac reference resistor length, 3 bends
-    fb_sink_w="8u", fb_sink_ng=4,
+    rdac_l="37.8u", rdacp_l="12.1u",   # dac reference resistor lengths, rsil (1 bend) and rppd
+    fb_sink_w="6u", fb_sink_ng=3,
     inj_sink_w="10u", inj_sink_ng=5,
-    ls_src_w="72u", ls_src_ng=18,
+    ls_src_w="36u", ls_src_ng=9,
     cal_sink_w="5u", cal_sink_ng=2,
     cal_src_w="11.6u", cal_src_ng=2,
     ota_tail_w="16u", ota_tail_ng=8,
     amp_tail_w="4u", amp_tail_ng=1,
     cd1r="10u", cvcm="50u", cout="50u",
     rleak_l="96u", rleak_b=7, ota_p_w="128u", ota_p_ng=32,
+    dq_tail_w="1u", dq_tail_ng=1, cdq="60u",
 )
 if len(sys.argv) > 2:
     for item in sys.argv[2:]:
@@ -59,11 +60,11 @@ nmos("MS3", "2u", "1u", 1, "su", "nbias", "vss", "vss", "holds su low once runni
 nmos("MS1", "1u", "0.5u", 1, "pbias", "su", "vss", "vss", "kicks pbias low at power-up")
 
 group("core mirror references")
-nmos("MNF", f"{float(P['fb_sink_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["fb_sink_ng"], "pb_fb", "nbias", "vss", "vss", "48 uA into the pb_fb diode")
+nmos("MNF", f"{float(P['fb_sink_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["fb_sink_ng"], "pb_fb", "nbias", "vss", "vss", "36 uA base into the pb_fb diode; MX2 adds the drain control's share")
 pmos("MPF", "5u", "0.3u", 1, "pb_fb", "pb_fb", "vdd", "vdd", "1:48 of M11, one finger")
 nmos("MNI", f"{float(P['inj_sink_w'][:-1])*P['bm_scale']:.3g}u", P["bm_l"], P["inj_sink_ng"], "pb_inj", "nbias", "vss", "vss", "62.5 uA into the pb_inj diode")
 pmos("MPI", "5u", "0.3u", 1, "pb_inj", "pb_inj", "vdd", "vdd", "1:24 of M7, one finger")
-pmos("MPL", P["ls_src_w"], "1u", P["ls_src_ng"], "nb_ls", "pbias", "vdd", "vdd", "200 uA into the nb_ls diode")
+pmos("MPL", P["ls_src_w"], "1u", P["ls_src_ng"], "nb_ls", "pbias", "vdd", "vdd", "108 uA base into the nb_ls diode; MXL adds the drain control's share")
 nmos("MNL", "4u", "0.3u", 1, "nb_ls", "nb_ls", "vss", "vss", "1:6 of M13, one finger")
 
 group("dac unit current")
@@ -77,8 +78,9 @@ pmos("MA2", "2u", "1u", 1, "ngdac", "vrdac", "atail", "atail", "input pair")
 nmos("MA3", "2u", "2u", 1, "aout_b", "aout_b", "vss", "vss", "mirror load")
 nmos("MA4", "2u", "2u", 1, "ngdac", "aout_b", "vss", "vss", "mirror load")
 cmim("CA", "10u", "10u", "ngdac", "vss", "dominant pole of the dac loop")
-nmos("MNR", "40u", "1u", 8, "pdac", "ngdac", "vrdac", "vss", "forces vdd/8 across RDAC")
-res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vss", "vss", "I = vdd/8/R = 67 uA, sets the 0.69 mV step; tune by l", bends=3)
+nmos("MNR", "40u", "1u", 8, "pdac", "ngdac", "vrdac", "vss", "forces vdd/8 across RDAC and RDACP")
+res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vrdm", "vss", "a quarter of the dac reference, 540 ohm; I = vdd/8/R = 68 uA sets the 0.70 mV step", bends=1)
+res("rppd", "RDACP", "2u", P["rdacp_l"], "vrdm", "vss", "vss", "three quarters, 1.6 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance")
 pmos("MPD", "32u", "1u", 8, "pdac", "pdac", "vdd", "vdd", "diode of the dac mirror")
 pmos("MPM", "32u", "1u", 8, "nb_dac", "pdac", "vdd", "vdd", "1:1 copy into the nb_dac diode")
 nmos("MND", "16u", "1u", 4, "nb_dac", "nb_dac", "vss", "vss", "four dac units, 4 x 17 uA")
@@ -99,6 +101,18 @@ nmos("M13R", "3u", "0.3u", 1, "vcm_if", "nb_ls", "vss", "vss", "1:8 of M13")
 cmim("CR", P["cd1r"], P["cd1r"], "d1r", "vss", "dominant pole of the replica loop")
 if P["cvcm"] != "0":
     cmim("CV", P["cvcm"], P["cvcm"], "vcm_if", "vss", "holds vcm_if quiet")
+
+group("M1 drain control")
+pmos("MQ5", P["dq_tail_w"], "1u", P["dq_tail_ng"], "qtail", "pbias", "vdd", "vdd", "tail, about 3 uA: low gm keeps the loop slow")
+pmos("MQ1", "8u", "1u", 2, "qa", "div6", "qtail", "qtail", "8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target vdd/4 from the dac divider")
+pmos("MQ2", "8u", "1u", 2, "vx", "d1r", "qtail", "qtail", "matched to MQ1; senses the replica M1 drain")
+nmos("MQ3", "2u", "2u", 1, "qa", "qa", "vss", "vss", "mirror load")
+nmos("MQ4", "2u", "2u", 1, "vx", "qa", "vss", "vss", "mirror load")
+cmim("CQ", P["cdq"], P["cdq"], "vx", "vss", "about 5 pF dominant pole: settles in 0.3 us with no overshoot, below the servo")
+nmos("MX1", "32u", "1u", 8, "xd", "vx", "vss", "vss", "extra level-shift current, about 150 uA at tt; x6 in M13 through the nb_ls diode")
+pmos("MXD", "32u", "1u", 8, "xd", "xd", "vdd", "vdd", "diode of the extra-current mirror")
+pmos("MXL", "32u", "1u", 8, "nb_ls", "xd", "vdd", "vdd", "1:1 into the nb_ls diode")
+nmos("MX2", "4u", "1u", 1, "pb_fb", "vx", "vss", "vss", "1:8 of MX1 out of the pb_fb diode: x48 in M11 equals the x6 in M13, so M9 keeps its current")
 
 group("common-mode servo")
 res("rppd", "RSP", "0.5u", "38u", "ifp", "ifcm", "vss", "20k sense")

@@ -49,7 +49,7 @@ C {lab_pin.sym} 220 -230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l18 lab=pb_fb}
 C {lab_pin.sym} 220 -170 0 0 {name=l19 lab=fsp}
 C {lab_pin.sym} 220 -200 0 0 {name=l20 lab=vdd}
-T {follower source 2.3 mA (M9 plus level shift); 48:1 of the bias reference} 240 -210 0 0 0.2 0.2 {}
+T {follower source about 2.7 mA at tt (M9 plus level shift); 48:1 of the pb_fb diode, whose current the drain control in bias sets} 240 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M12 l=0.3u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=pb_fb}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1020 170 0 0 {name=l29 lab=ifp}
 C {lab_pin.sym} 980 200 0 0 {name=l30 lab=nb_ls}
 C {lab_pin.sym} 1020 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l32 lab=vss}
-T {level shift 1.2 mA through RF lifts d1 by 0.13 V} 1040 190 0 0 0.2 0.2 {}
+T {level shift about 1.6 mA at tt through RF; the drain control in bias sets it so that d1 sits near vdd/4 at every corner} 1040 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M14 l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l33 lab=ifn}
 C {lab_pin.sym} 1380 200 0 0 {name=l34 lab=nb_ls}

@@ -1,0 +1,111 @@
+"""Gain and compression at the kit's skewed MOS sections, fs (fast NMOS, slow PMOS) and sf (the reverse).
+
+A signoff command bench: for each section it copies the corner's header with the MOS sections
+swapped, runs the project's own conversion and p1db decks on it, measures them with meas.post and
+prints each figure with the section's name, then the worst of the two sections. Supply, temperature
+and passives stay those of the corner.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .errors import MeasurementError
+from .post import run_folder
+
+ROOT = Path(__file__).resolve().parent.parent
+SECTIONS = ("fs", "sf")
+BENCHES = ("conversion", "p1db")
+MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)mos_(\w+)\s*$", re.MULTILINE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def skewed_header(text, section):
+    """The header with both MOS sections (low and high voltage) replaced by the skewed one."""
+    names = [match.group(2) for match in MOS_LIB.finditer(text)]
+    if len(names) != 2:
+        raise MeasurementError(f"expected the two MOS .lib lines in the header, found {len(names)}")
+    if any("mismatch" in name for name in names):
+        raise MeasurementError("the skewed sections carry no mismatch: run this bench without samples")
+    return MOS_LIB.sub(lambda match: f"{match.group(1)}mos_{section}", text)
+
+
+def deck_text(bench, header, netlist):
+    """The project's bench deck with its includes made absolute, after the header and the cells."""
+    source = ROOT / "benches" / f"{bench}.sp"
+    lines = source.read_text().splitlines()
+
+    def absolute(match):
+        path = (source.parent / match.group(1)).resolve()
+        if not path.exists():
+            raise MeasurementError(f"{source}: include {match.group(1)} not found")
+        return f'.include "{path}"'
+
+    body = INCLUDE.sub(absolute, "\n".join(lines[1:]))
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', body, ""])
+
+
+def run_bench(folder, bench):
+    """Runs one deck in its own folder and returns what meas.post prints for it."""
+    log = folder / "run.log"
+    messages = folder / "run.stderr"
+    with open(log, "w") as output, open(messages, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=errors, check=False)
+    found = ERROR.search(log.read_text(errors="replace")) or ERROR.search(messages.read_text(errors="replace"))
+    if done.returncode != 0 or found:
+        raise MeasurementError(f"ngspice failed on {folder / 'run.sp'} (exit {done.returncode}"
+                               + (f", '{found.group(0).strip()}'" if found else "") + ")")
+    post = subprocess.run([sys.executable, "-m", "meas.post", bench], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)}, check=False)
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        raise MeasurementError(f"meas.post {bench} failed in {folder}: {post.stderr.strip()[-300:]}")
+    figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
+    if not figures:
+        raise MeasurementError(f"meas.post {bench} printed no figures in {folder}")
+    return figures
+
+
+def one(section, bench, header_text, netlist, top):
+    folder = top / f"{section}_{bench}"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(skewed_header(header_text, section))
+    (folder / "run.sp").write_text(deck_text(bench, header, netlist))
+    return section, bench, run_bench(folder, bench)
+
+
+def main():
+    top = run_folder()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this as a signoff command bench")
+    header_text = Path(header).read_text()
+    # one worker per section, its benches one after the other, each ngspice run single-threaded
+    def section_runs(section):
+        return [one(section, bench, header_text, netlist, top) for bench in BENCHES]
+
+    with ThreadPoolExecutor(max_workers=len(SECTIONS)) as pool:
+        results = [result for runs in pool.map(section_runs, SECTIONS) for result in runs]
+    figures = {(section, bench): values for section, bench, values in results}
+    for (section, bench), values in sorted(figures.items()):
+        for name in ("usb_gain_min_db", "d1_v_6g5", "m1_ma_6g5", "ip1db_dbm", "ip1db_lower_bound",
+                     "d1_least_v_16dbm", "quad_least_ma_16dbm"):
+            if name in values:
+                print(f"{name}_{section} = {values[name]:.6g}")
+    print(f"usb_gain_min_db = {min(figures[(s, 'conversion')]['usb_gain_min_db'] for s in SECTIONS):.6g}")
+    print(f"ip1db_dbm = {min(figures[(s, 'p1db')]['ip1db_dbm'] for s in SECTIONS):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"skewed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -24,7 +24,7 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 | gm_stage | xschem/gm_stage.sch | M1/M2, followers M9/M10 in their own n-wells, their sources M11/M12, RF, level-shift sinks M13/M14 |
 | injection | xschem/injection.sch | M7/M8, 1.5 mA a side into the M1 drains |
 | quad | xschem/quad.sch | switches M3-M6, rsil loads |
-| bias | xschem/bias.sch (written by xschem/bias.py) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil |
+| bias | xschem/bias.sch (written by xschem/bias.py) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, control that holds the replica M1 drain at vdd/4 through the level shift, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil and rppd |
 | trim_dac | xschem/trim_dac.sch (written by xschem/trim_dac.py) | 5-bit offset-binary current DAC steered to d1p or d1n |
 | ac_coupling | xschem/ac_coupling.sch (written by xschem/ac_coupling.py) | MIM coupling of LO and RF, LO gate bias and its bypass |
 | core | spice/core.spice | gm_stage, injection and quad |

@@ -43,6 +43,9 @@ the -8 dB of the own row usb_gain_dac_cm. RL went from 70 to 85 um of rsil (125 
 which gave -8.01 dB in that case (a one-off conversion run at ss_cold, dac_cm_error = +0.02, with
 the longer loads). This is the first attempt on usb_gain_dac_cm. The cause is the M1 drain: with
 the DAC 20 mV high it sits at 0.157 V at ss_cold and the quad keeps 1.35 mA of its 2 mA.
+The second attempt is the drain control described above: with the M1 drain held near vdd/4 the
+same case reads -7.02 dB with the drain at 0.235 V and 1.33 mA in the quad (conversion, ss_cold,
+dac_cm_error = +0.02, `signoff sim signoff/mixer.toml conversion --corner ss_cold`), and the row is met.
 
 **Carrier after trim.** The first corner run trimmed 30 samples to 32.1 to 59.5 dBc. Four samples
 missed 35 dBc (tt sample 9 at 34.2, ss_cold sample 9 at 33.1, ff_hot samples 5 and 9 at 33.9
@@ -51,6 +54,32 @@ null is good and the residual carrier comes from elsewhere. The likely source is
 mismatch of the 40u/0.13u switches, which moves the switching instants and is not seen by a DC
 null. This is the first record on carrier_trimmed. Larger switches or a longer L trade LO
 drive and d1 capacitance, and are left for the corner and mismatch work.
+
+**The M1 drain followed the threshold difference.** The M1 drain sits at Vgs1 + I13 x RF - |Vgs9|,
+so it moved with the NMOS and PMOS thresholds: 0.266 V at tt, 0.214 V at ss_cold and 0.188 V with
+the kit's fs section (fast NMOS, slow PMOS) at 1.14 V and -20 C (operating points, LO off, one-off
+decks). A small amplifier in bias now compares the replica's M1 drain with vdd/4 from the DAC
+divider and adds an extra current to both level-shift mirrors: x6 into M13 through the nb_ls diode
+and, at 1:8 of the same device, x48 into M11 through the pb_fb diode. M9 keeps its current, so
+1/gm9 and the match stay where they were, and only the drop across RF moves. The fixed parts of
+the two mirrors were lowered (nb_ls from 200 to 108 uA, pb_fb from 48 to 36 uA) so that the
+extra current stays positive at ff_hot. The same one-off operating points then gave 0.303, 0.291
+and 0.289 V, and 0.318 V at ff_hot; a 30 mV supply step settles in 0.3 us with no overshoot. DC
+power at tt rose from 15.8 to 16.9 mW (conversion, tt). The own rows usb_gain_skewed and
+ip1db_skewed run conversion and p1db with the kit's fs and sf sections at each corner's supply,
+temperature and passives.
+
+**DAC step over the limit at ss_cold once the drain was held.** The first corner run with the
+drain control gave a step of 0.770 mV at ss_cold against the 0.75 mV of the own row dac_step, and
+a range of 10.28 mV at ff_hot (signoff run, schematic). The 0.716 mV that ss_cold gave before came
+partly from the DAC units, whose drains sat at the old 0.21 V M1 drain and lost current. The rest
+is temperature: the reference current vdd/8/R followed rsil's +3100 ppm/K and rose by about 17 %
+from 27 to -20 C, while the transconductance seen from the pins rose by less (the same bench at
+ss_cold but 27 C gave 0.724 mV). The reference resistor is now a quarter rsil and three quarters
+rppd in series, whose temperature coefficient is near zero, so the step still follows vdd and
+tracks the pin transconductance. The step then read 0.697, 0.692 and 0.707 mV and the range
+10.69, 10.54 and 10.88 mV at tt, ss_cold and ff_hot (`signoff sim signoff/mixer.toml dac_range`
+at each corner).
 
 ## Benches
 
