@@ -44,12 +44,39 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 
 ## Results
 
-Figures from the schematic at the typical corner (tt, 1.2 V, 27 C), each from
-`signoff sim signoff/mixer.toml BENCH --corner tt`. No layout has been drawn, so no figure is from
-an extracted netlist, and no model exists yet. The slow and fast corners are run by CI; the open
-rows are listed in signoff/pending.
+Every figure below is from the schematic netlist (no layout has been drawn, so none is from an
+extracted netlist, and no model exists yet), taken from one whole run of
+`signoff run signoff/mixer.toml` over the three corners of the limits file: tt (1.2 V, 27 C),
+ss_cold (1.14 V, -20 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). The
+worst figure of each row is given with the corner where it fell. Rows marked own are the project's
+own; the open rows are listed in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| if_s11 | at most -10 dB | -15.86 dB | ss_cold | met (schematic; the limit is for the extracted core) |
+| usb_gain | at least -8 dB | -6.00 dB | ss_cold | met (schematic; the limit is for the extracted core) |
+| gm_flatness | at most 1.5 dB | 0.027 dB | ss_cold | met |
+| carrier_trimmed | at least 35 dBc | 30.13 dBc | ss_cold sample 9; 4 of 30 samples below | not met, listed in signoff/pending |
+| ip1db | at least -16 dBm | -10 dBm or better | all three | met; no 1 dB loss up to the end of the sweep at -10 dBm |
+| dc_power | at most 20 mW | 16.94 mW | tt | met |
+| bias_startup | at most 5 % | 0.0019 % | ss_cold | met |
+| function_tt | at least -8 dB | -4.96 dB | tt | met |
+| function | at least -8 dB | -5.29 dB | ss_cold | met |
+| fb_stability | at least 45 deg | 140.1 deg | ss_cold | met |
+| cm_stability | at least 45 deg | 79.6 deg | ff_hot | met |
+| model_agreement | at most 1 dB | none | | not built, listed in signoff/pending |
+| dac_step (own) | at most 0.75 mV | 0.707 mV | ff_hot | met |
+| dac_range (own) | at least 10 mV | 10.54 mV | ss_cold | met |
+| usb_gain_dac_cm (own) | at least -8 dB | -6.98 dB | ss_cold, DAC common mode +20 mV | met |
+| ip1db_dac_cm (own) | at least -16 dBm | -10 dBm or better | all, both ends | met, as ip1db |
+| usb_gain_skewed (own) | at least -8 dB | -5.85 dB | ss_cold supply, temperature and passives | met |
+| ip1db_skewed (own) | at least -16 dBm | -10 dBm or better | all | met, as ip1db |
+| carrier_untrimmed (stretch) | none | 17.66 dBc | ss_cold sample 9 | figure only |
+| carrier_trimmed_40 (stretch) | at least 40 dBc | 30.13 dBc | ss_cold sample 9; 19 of 30 below | missed |
+| nf_dsb (stretch) | at most 12 dB | 7.54 dB | ff_hot | met; an estimate from .noise, as the noise bench prints |
+
+The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. The planted
+fault follower_source_half (a follower bias mirror at half its ratio) fails if_s11 as it must.
 
 ## Benches
 

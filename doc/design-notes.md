@@ -55,6 +55,20 @@ mismatch of the 40u/0.13u switches, which moves the switching instants and is no
 null. This is the first record on carrier_trimmed. Larger switches or a longer L trade LO
 drive and d1 capacitance, and are left for the corner and mismatch work.
 
+Two more corner runs are recorded on the row; neither was a change aimed at it. With the drain
+control the worst sample read 31.10 dBc (ff_hot sample 9; 30 samples from 31.1 to 58.6, 4 below
+35 dBc). With the DAC reference moved to rsil and rppd it read 30.13 dBc (ss_cold sample 9, code
+12; then ff_hot sample 9 at 30.99, tt sample 9 at 32.94 and ff_hot sample 5 at 33.27; 30 samples
+from 30.1 to 66.9), all from `signoff run signoff/mixer.toml` on the schematic. Sample 9 is the
+worst at every corner, which fits one fixed mismatch draw of the switches rather than the trim.
+Why the DC null cannot see it: when M3 and M5 (or M4 and M6) have unequal thresholds, the quad
+changes over at a slightly different instant in each half of the LO cycle. The error is a short
+pulse of the quad current whose sign alternates every half cycle, so it carries a term at the LO
+frequency, about I_quad x dVt / (LO slope at the crossing), while its mean, which the DC null sees,
+stays zero. The directions are switch area (the threshold spread falls as one over the root of the
+area, so four times the area gives about 6 dB, at the cost of LO drive and d1 capacitance) and less
+DC current in the quad. The row stays in signoff/pending with its worst figure.
+
 **The M1 drain followed the threshold difference.** The M1 drain sits at Vgs1 + I13 x RF - |Vgs9|,
 so it moved with the NMOS and PMOS thresholds: 0.266 V at tt, 0.214 V at ss_cold and 0.188 V with
 the kit's fs section (fast NMOS, slow PMOS) at 1.14 V and -20 C (operating points, LO off, one-off
