@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import raw, spectrum
+from . import ngspice, raw, spectrum
 from .errors import MeasurementError
 from .post import LOAD_OHM, IF_HZ, WINDOW, show, run_folder
 
@@ -16,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LO_HZ = 6.5e9
 MIDDLE = 16
 CM_SETTLED_MV = 2.0
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 SETTLE = """
   * settle the LO common mode by secant steps on 5 ns LO-on runs
@@ -101,23 +99,6 @@ def transient_deck(code_trimmed):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    messages = folder / f"{name}.stderr"
-    # stderr apart, so that model warnings cannot split a printed line
-    with open(log, "w") as output, open(messages, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors,
-                              env=os.environ | {"PDK": "ihp-sg13g2"}, check=False)
-    text = log.read_text(errors="replace")
-    found = ERROR.search(text) or ERROR.search(messages.read_text(errors="replace"))
-    if done.returncode != 0 or found:
-        raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}"
-                               + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log} and {messages}")
-    return text
-
-
 def value(text, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)", text, re.MULTILINE)
     if len(found) != 1:
@@ -142,12 +123,12 @@ def null_code(log_text):
 
 def main():
     folder = run_folder()
-    calibration = simulate(folder, "calibration", calibration_deck())
+    calibration = ngspice.run(folder, "calibration", calibration_deck())
     code, swings = null_code(calibration)
     show("trim_code", code)
     show("calibration_step_mv", 1e3 * float(np.mean(np.abs(np.diff(swings)))))
 
-    transient = simulate(folder, "transient", transient_deck(code))
+    transient = ngspice.run(folder, "transient", transient_deck(code))
     before = re.findall(rf"^calibration_swing_code{MIDDLE} = \S+ (\S+)$", calibration, re.MULTILINE)
     again = value(transient, "out0") - float(before[0])
     if abs(again) > 1e-6:

@@ -5,14 +5,8 @@ import numpy as np
 from .errors import MeasurementError
 
 
-def input_p1db(input_dbm, output_dbm, reference_dbm=-30.0, compression_db=1.0):
-    """Available input power (dBm) at which the gain has dropped by compression_db.
-
-    The small-signal gain is taken at the sweep point reference_dbm, which
-    must be in the sweep. The crossing is interpolated linearly in dB between
-    the two points that bracket it. A sweep that never compresses that far
-    raises, because its last point says nothing about the real P1dB.
-    """
+def _crossing(input_dbm, output_dbm, reference_dbm, compression_db):
+    """The interpolated crossing, or None with the largest drop when the sweep never gets there."""
     input_dbm = np.asarray(input_dbm, dtype=float)
     output_dbm = np.asarray(output_dbm, dtype=float)
     if input_dbm.ndim != 1 or input_dbm.shape != output_dbm.shape:
@@ -34,8 +28,30 @@ def input_p1db(input_dbm, output_dbm, reference_dbm=-30.0, compression_db=1.0):
             before = index - 1
             fraction = ((compression_db - compression[before])
                         / (compression[index] - compression[before]))
-            return float(input_dbm[before] + fraction * (input_dbm[index] - input_dbm[before]))
+            return float(input_dbm[before] + fraction * (input_dbm[index] - input_dbm[before])), None
+    return None, float(np.max(compression[start:]))
 
-    raise MeasurementError(
-        f"gain never falls {compression_db} dB below its value at {reference_dbm} dBm "
-        f"(largest drop {np.max(compression[start:]):.2f} dB up to {input_dbm[-1]} dBm)")
+
+def input_p1db(input_dbm, output_dbm, reference_dbm=-30.0, compression_db=1.0):
+    """Available input power (dBm) at which the gain has dropped by compression_db.
+
+    The small-signal gain is taken at the sweep point reference_dbm, which
+    must be in the sweep. The crossing is interpolated linearly in dB between
+    the two points that bracket it. A sweep that never compresses that far
+    raises, because its last point says nothing about the real P1dB.
+    """
+    found, largest = _crossing(input_dbm, output_dbm, reference_dbm, compression_db)
+    if found is None:
+        raise MeasurementError(
+            f"gain never falls {compression_db} dB below its value at {reference_dbm} dBm "
+            f"(largest drop {largest:.2f} dB up to {input_dbm[-1]} dBm)")
+    return found
+
+
+def input_p1db_or_bound(input_dbm, output_dbm, reference_dbm=-30.0, compression_db=1.0):
+    """(P1dB, False), or (the sweep's last input power, True) when the gain has not fallen
+    compression_db by the end of the sweep: the real P1dB then lies above it, a lower bound."""
+    found, _ = _crossing(input_dbm, output_dbm, reference_dbm, compression_db)
+    if found is None:
+        return float(np.asarray(input_dbm, dtype=float)[-1]), True
+    return found, False

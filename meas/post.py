@@ -141,12 +141,9 @@ def p1db():
     for level, value in zip(levels, gain):
         show(f"gain_{-level}dbm_db", value)
     # A mixer that has not lost 1 dB at the top of the sweep is reported at the top level, a lower bound
-    if np.all(gain > gain[0] - 1.0):
-        show("ip1db_lower_bound", 1)
-        show("ip1db_dbm", levels[-1])
-    else:
-        show("ip1db_lower_bound", 0)
-        show("ip1db_dbm", compression.input_p1db(levels, outputs, reference_dbm=-30.0))
+    p1db, bound = compression.input_p1db_or_bound(levels, outputs, reference_dbm=-30.0)
+    show("ip1db_lower_bound", int(bound))
+    show("ip1db_dbm", p1db)
 
 
 def s11():

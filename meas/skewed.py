@@ -13,6 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import ngspice
 from .errors import MeasurementError
 from .post import run_folder
 
@@ -21,7 +22,6 @@ SECTIONS = ("fs", "sf")
 BENCHES = ("conversion", "p1db")
 MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)mos_(\w+)\s*$", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE)
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -50,16 +50,9 @@ def deck_text(bench, header, netlist):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', body, ""])
 
 
-def run_bench(folder, bench):
+def run_bench(folder, bench, text):
     """Runs one deck in its own folder and returns what meas.post prints for it."""
-    log = folder / "run.log"
-    messages = folder / "run.stderr"
-    with open(log, "w") as output, open(messages, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=errors, check=False)
-    found = ERROR.search(log.read_text(errors="replace")) or ERROR.search(messages.read_text(errors="replace"))
-    if done.returncode != 0 or found:
-        raise MeasurementError(f"ngspice failed on {folder / 'run.sp'} (exit {done.returncode}"
-                               + (f", '{found.group(0).strip()}'" if found else "") + ")")
+    ngspice.run(folder, "run", text)
     post = subprocess.run([sys.executable, "-m", "meas.post", bench], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)}, check=False)
     (folder / "post.log").write_text(post.stdout + post.stderr)
@@ -76,8 +69,7 @@ def one(section, bench, header_text, netlist, top):
     folder.mkdir(exist_ok=True)
     header = folder / "header.spice"
     header.write_text(skewed_header(header_text, section))
-    (folder / "run.sp").write_text(deck_text(bench, header, netlist))
-    return section, bench, run_bench(folder, bench)
+    return section, bench, run_bench(folder, bench, deck_text(bench, header, netlist))
 
 
 def main():

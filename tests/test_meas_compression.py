@@ -43,3 +43,14 @@ def test_compression_just_short_of_1db():
 def test_reference_point_missing():
     with pytest.raises(MeasurementError, match="reference"):
         compression.input_p1db(SWEEP[1:], third_order(SWEEP[1:], -15.3))
+
+
+def test_bound_when_the_sweep_ends_first():
+    # P1dB beyond the sweep: the sweep's last level comes back, marked as a lower bound
+    assert compression.input_p1db_or_bound(SWEEP, third_order(SWEEP, -9.6)) == (-10.0, True)
+
+
+def test_bound_form_finds_a_crossing_inside_the_sweep():
+    result, bound = compression.input_p1db_or_bound(SWEEP, third_order(SWEEP, -15.3))
+    assert not bound
+    assert result == pytest.approx(-15.3, abs=0.2)

@@ -107,35 +107,35 @@ T {dac unit current} 0 1270 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1380 0 0 {name=RD1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1350 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 0 1410 0 1 {name=l56 lab=div1}
-T {vdd/8 divider, 8 equal units} -60 1430 0 0 0.2 0.2 {}
+T {vdd/8 divider, 8 equal units of about 10 kohm: about 14 uA from vdd} -60 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1380 0 0 {name=RD2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1350 0 1 {name=l57 lab=div1}
 C {lab_pin.sym} 300 1410 0 1 {name=l58 lab=div2}
-T {divider unit} 240 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 240 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1380 0 0 {name=RD3 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1350 0 1 {name=l59 lab=div2}
 C {lab_pin.sym} 600 1410 0 1 {name=l60 lab=div3}
-T {divider unit} 540 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 540 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1380 0 0 {name=RD4 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1350 0 1 {name=l61 lab=div3}
 C {lab_pin.sym} 900 1410 0 1 {name=l62 lab=div4}
-T {divider unit} 840 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 840 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1380 0 0 {name=RD5 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1350 0 1 {name=l63 lab=div4}
 C {lab_pin.sym} 1200 1410 0 1 {name=l64 lab=div5}
-T {divider unit} 1140 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 1140 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1380 0 0 {name=RD6 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1350 0 1 {name=l65 lab=div5}
 C {lab_pin.sym} 1500 1410 0 1 {name=l66 lab=div6}
-T {divider unit} 1440 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 1440 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1380 0 0 {name=RD7 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1350 0 1 {name=l67 lab=div6}
 C {lab_pin.sym} 1800 1410 0 1 {name=l68 lab=vdac}
-T {divider unit} 1740 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 1740 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 1380 0 0 {name=RD8 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1350 0 1 {name=l69 lab=vdac}
 C {lab_pin.sym} 2100 1410 0 1 {name=l70 lab=vss}
-T {divider unit} 2040 1430 0 0 0.2 0.2 {}
+T {divider unit, matches RD1} 2040 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=MA5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} -20 1640 0 0 {name=l72 lab=pbias}
@@ -147,25 +147,25 @@ C {lab_pin.sym} 320 1610 0 1 {name=l75 lab=atail}
 C {lab_pin.sym} 280 1640 0 0 {name=l76 lab=vdac}
 C {lab_pin.sym} 320 1670 0 1 {name=l77 lab=aout_b}
 C {lab_pin.sym} 320 1640 0 1 {name=l78 lab=atail}
-T {input pair} 240 1690 0 0 0.2 0.2 {}
+T {input pair, L of 1u for matching at 5 uA a side} 240 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1640 0 0 {name=MA2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1610 0 1 {name=l79 lab=atail}
 C {lab_pin.sym} 580 1640 0 0 {name=l80 lab=vrdac}
 C {lab_pin.sym} 620 1670 0 1 {name=l81 lab=ngdac}
 C {lab_pin.sym} 620 1640 0 1 {name=l82 lab=atail}
-T {input pair} 540 1690 0 0 0.2 0.2 {}
+T {matched to MA1} 540 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1640 0 0 {name=MA3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1610 0 1 {name=l83 lab=aout_b}
 C {lab_pin.sym} 880 1640 0 0 {name=l84 lab=aout_b}
 C {lab_pin.sym} 920 1670 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 920 1640 0 1 {name=l86 lab=vss}
-T {mirror load} 840 1690 0 0 0.2 0.2 {}
+T {mirror load, L of 2u for matching and output resistance} 840 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1640 0 0 {name=MA4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1610 0 1 {name=l87 lab=ngdac}
 C {lab_pin.sym} 1180 1640 0 0 {name=l88 lab=aout_b}
 C {lab_pin.sym} 1220 1670 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1220 1640 0 1 {name=l90 lab=vss}
-T {mirror load} 1140 1690 0 0 0.2 0.2 {}
+T {matched to MA3} 1140 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1640 0 0 {name=CA model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1610 0 1 {name=l91 lab=ngdac}
 C {lab_pin.sym} 1500 1670 0 1 {name=l92 lab=vss}
@@ -315,13 +315,13 @@ C {lab_pin.sym} 920 3310 0 1 {name=l177 lab=qa}
 C {lab_pin.sym} 880 3340 0 0 {name=l178 lab=qa}
 C {lab_pin.sym} 920 3370 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 920 3340 0 1 {name=l180 lab=vss}
-T {mirror load} 840 3390 0 0 0.2 0.2 {}
+T {mirror load, L of 2u for matching and output resistance} 840 3390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3340 0 0 {name=MQ4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3310 0 1 {name=l181 lab=vx}
 C {lab_pin.sym} 1180 3340 0 0 {name=l182 lab=qa}
 C {lab_pin.sym} 1220 3370 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 1220 3340 0 1 {name=l184 lab=vss}
-T {mirror load} 1140 3390 0 0 0.2 0.2 {}
+T {matched to MQ3} 1140 3390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 3340 0 0 {name=CQ model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 3310 0 1 {name=l185 lab=vx}
 C {lab_pin.sym} 1500 3370 0 1 {name=l186 lab=vss}
@@ -354,11 +354,11 @@ T {common-mode servo} 0 3950 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 4060 0 0 {name=RSP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4030 0 1 {name=l203 lab=ifp}
 C {lab_pin.sym} 0 4090 0 1 {name=l204 lab=ifcm}
-T {20k sense} -60 4110 0 0 0.2 0.2 {}
+T {20 kohm sense: a load 400 times the 50 ohm source} -60 4110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 4060 0 0 {name=RSN w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 4030 0 1 {name=l205 lab=ifn}
 C {lab_pin.sym} 300 4090 0 1 {name=l206 lab=ifcm}
-T {20k sense} 240 4110 0 0 0.2 0.2 {}
+T {matches RSP} 240 4110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4060 0 0 {name=MO5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4030 0 1 {name=l207 lab=otail}
 C {lab_pin.sym} 580 4060 0 0 {name=l208 lab=nbias}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 320 4290 0 1 {name=l235 lab=oc1}
 C {lab_pin.sym} 280 4320 0 0 {name=l236 lab=oc1}
 C {lab_pin.sym} 320 4350 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 320 4320 0 1 {name=l238 lab=vss}
-T {sink mirror diode} 240 4370 0 0 0.2 0.2 {}
+T {sink mirror diode, L of 2u for output resistance} 240 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4320 0 0 {name=MO8C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4290 0 1 {name=l239 lab=oc2}
 C {lab_pin.sym} 580 4320 0 0 {name=l240 lab=oc2}
@@ -447,25 +447,25 @@ C {lab_pin.sym} 20 5010 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} -20 5040 0 0 {name=l260 lab=cal_dir}
 C {lab_pin.sym} 20 5070 0 1 {name=l261 lab=cal_dir_b}
 C {lab_pin.sym} 20 5040 0 1 {name=l262 lab=vdd}
-T {inverter} -60 5090 0 0 0.2 0.2 {}
+T {small inverter: drives one 4u gate, static} -60 5090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 5040 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 5010 0 1 {name=l263 lab=cal_dir_b}
 C {lab_pin.sym} 280 5040 0 0 {name=l264 lab=cal_dir}
 C {lab_pin.sym} 320 5070 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 320 5040 0 1 {name=l266 lab=vss}
-T {inverter} 240 5090 0 0 0.2 0.2 {}
+T {half the PMOS width for the mobility ratio} 240 5090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 5040 0 0 {name=MJP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 5010 0 1 {name=l267 lab=vdd}
 C {lab_pin.sym} 580 5040 0 0 {name=l268 lab=cal_en}
 C {lab_pin.sym} 620 5070 0 1 {name=l269 lab=cal_en_b}
 C {lab_pin.sym} 620 5040 0 1 {name=l270 lab=vdd}
-T {inverter} 540 5090 0 0 0.2 0.2 {}
+T {small inverter: drives one 4u gate, static} 540 5090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 5040 0 0 {name=MJN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 5010 0 1 {name=l271 lab=cal_en_b}
 C {lab_pin.sym} 880 5040 0 0 {name=l272 lab=cal_en}
 C {lab_pin.sym} 920 5070 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 920 5040 0 1 {name=l274 lab=vss}
-T {inverter} 840 5090 0 0 0.2 0.2 {}
+T {half the PMOS width for the mobility ratio} 840 5090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5040 0 0 {name=MK l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 5010 0 1 {name=l275 lab=ck1}
 C {lab_pin.sym} 1180 5040 0 0 {name=l276 lab=nbias}

@@ -114,6 +114,11 @@ output is printed (vlo_cm_drift_mv) to show how far from settled a run is.
 again before each analysis. Vectors made by `let` live in the plot of the last analysis, so values
 that must outlive it are kept in `set` variables. A negative value substituted as `$x` after a
 minus sign reads as `- -0.1` and fails, so substitutions are put in parentheses.
+The LO common-mode settling loop stands in three places (conversion, p1db and the carrier
+command's deck text), since the control language has no procedures: a control script run by
+`source` or by name from `sourcepath` is loaded as a new circuit, which becomes the current one in
+place of the circuit under test (a one-off deck outside the project). The copies differ only in
+their starting value and slope and in the single step that p1db takes after its first level.
 
 **Carrier log lines split by model warnings.** The rppd model's warnings on stderr landed inside a
 printed line of the calibration sweep, so a code's swing could not be read. The carrier command
