@@ -23,23 +23,24 @@ let sense_free = v(xdut.xbias.ifcm)
 alterparam sense_start=$&sense_free
 print cm_off vlo_free
 set cm_off = "$&cm_off"
-set vlo_free = "$&vlo_free"
+set vlo_try = "$&vlo_free"
+set slope = 0.25
+set trials = 2
 
 
 foreach flo 5.5g 6.5g 8g
   alterparam f_lo=$flo
 
-  * settle the LO common mode by secant steps on 5 ns LO-on runs
-  set vlo_try = "$vlo_free"
-  set vlo_old = "$vlo_free"
+  * settle the LO common mode by secant steps on 5 ns LO-on runs; each LO after the first
+  * starts from the last one's setting and slope, and one step is enough there
+  set vlo_old = "$vlo_try"
   set error_old = 0
-  set slope = 0.25
   set step = 0
-  repeat 3
+  repeat $trials
     alterparam vlo_start=$vlo_try
     reset
     save v(ifp) v(ifn)
-    tran 1p 5n 0 1p
+    tran 5p 5n 0 5p
     let cm = (v(ifp) + v(ifn)) / 2
     meas tran cm_trial avg cm from=3n to=5n
     let error = cm_trial - ($cm_off)
@@ -56,10 +57,11 @@ foreach flo 5.5g 6.5g 8g
     destroy
   end
 
+  set trials = 1
   alterparam vlo_start=$vlo_try
   reset
-  save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xbias.vlo_cm) @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids]
-  tran 1p 8n 0 1p
+  save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xcore.xgm_fsp) v(xdut.xbias.vlo_cm)
+  tran 2p 8n 0 2p
   echo vlo_settled = $vlo_try
   write conversion_{$flo}.raw
   destroy

@@ -1,4 +1,4 @@
-* p1db: input compression at 7 GHz output, -30 dBm reference then 1 dB steps from -22 to -10 dBm
+* p1db: input compression at 7 GHz output, -30 dBm reference then 2 dB steps from -22 to -10 dBm
 
 .include ../spice/core.spice
 .include ../spice/mixer.spice
@@ -23,11 +23,11 @@ print cm_off vlo_free
 set cm_off = "$&cm_off"
 set vlo_try = "$&vlo_free"
 set slope = 0.25
-set trials = 3
+set trials = 2
 
 
 alterparam f_lo=6.5g
-foreach level -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
+foreach level -30 -22 -20 -18 -16 -14 -12 -10
   * peak EMF a side for this available power
   let emf = 44.7m * exp(2.302585093 * ($level + 20) / 20)
   alterparam if_emf=$&emf
@@ -41,7 +41,7 @@ foreach level -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
     alterparam vlo_start=$vlo_try
     reset
     save v(ifp) v(ifn)
-    tran 1p 5n 0 1p
+    tran 5p 5n 0 5p
     let cm = (v(ifp) + v(ifn)) / 2
     meas tran cm_trial avg cm from=3n to=5n
     let error = cm_trial - ($cm_off)
@@ -61,8 +61,8 @@ foreach level -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
   set trials = 1
   alterparam vlo_start=$vlo_try
   reset
-  save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xbias.vlo_cm) @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm6.nsg13_lv_nmos[ids]
-  tran 1p 8n 0 1p
+  save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xcore.xgm_fsp) v(xdut.xbias.vlo_cm)
+  tran 2p 8n 0 2p
   write p1db_{$level}.raw
   destroy
 end

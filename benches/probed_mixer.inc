@@ -1,21 +1,20 @@
-* The mixer's blocks wired as in the mixer and core subcircuits, with probes added:
-* Middlebrook injection at the follower gates and at the LO bias, ammeters into the quad
+* The mixer's blocks wired as in the mixer subcircuit, with probes added: Middlebrook injection
+* at the follower gates and at the LO bias, ammeters at the quad outputs
 
 .param follow_vac=0 follow_iac=0 servo_vac=0 servo_iac=0
 
-xgm ifp ifn d1p d1n fgp fgn pb_fb nb_ls vdd 0 gm_stage
+.include ../spice/core.spice
+xcore ifp ifn d1p d1n fgp fgn lgp lgn outp outn pb_fb nb_ls pb_inj vdd 0 core
 vfollow_p fgp d1p dc 0 ac {follow_vac}
 vfollow_n fgn d1n dc 0 ac {follow_vac} 180
 ifollow_p 0 fgp dc 0 ac {follow_iac}
 ifollow_n 0 fgn dc 0 ac {follow_iac} 180
-xinj d1p d1n pb_inj vdd injection
-vquad_p d1p quad_p 0
-vquad_n d1n quad_n 0
-xquad quad_p quad_n lgp lgn outp outn vdd 0 quad
+vout_p outp outp_load 0
+vout_n outn outn_load 0
 xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac vlo_p vlo_n vcm_if cal_en cal_dir bias
 vservo_p vlo_gate_p vlo_p dc 0 ac {servo_vac}
 vservo_n vlo_gate_n vlo_n dc 0 ac {servo_vac}
 iservo_p 0 vlo_gate_p dc 0 ac {servo_iac}
 iservo_n 0 vlo_gate_n dc 0 ac {servo_iac}
 xdac t4 t3 t2 t1 t0 d1p d1n nb_dac vdd 0 trim_dac
-xac lop lon lgp lgn outp outn rfp rfn vlo_gate_p vlo_gate_n 0 ac_coupling
+xac lop lon lgp lgn outp_load outn_load rfp rfn vlo_gate_p vlo_gate_n 0 ac_coupling

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation. A second
-review of the plan added four cases later. Each finding below gives the failing case, how bad it
+review of the plan added four cases later, and a review of the carrier and quad-current
+revision four more (rows 15 to 18). Each finding below gives the failing case, how bad it
 is, what was done, and the bench or row that covers it. Benches are in ``benches/`` and rows in
 ``signoff/mixer.toml`` and its locked limits.
 
@@ -32,13 +33,16 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - The unit current is a fraction of vdd across a reference resistor, so the step follows
        vdd. The resistor is a quarter rsil and three quarters rppd, whose temperature coefficient
        is near zero, so that the step also tracks the pin transconductance over temperature.
-     - own rows dac_step and dac_range; carrier_trimmed with 10 samples a corner.
+       The mirror's diode is held at the d1 level by its own amplifier, so the units copy it
+       exactly at every corner.
+     - own rows dac_step and dac_range, and dac_step_passives and dac_range_passives with the
+       passives on the other side of their spread; carrier_trimmed with 10 samples a corner.
    * - 3
      - With 1 mA a side in the quad, a -16 dBm IF cuts each half off every cycle and M1 enters
        triode at the crest.
      - high
-     - Quad at 2 mA a side, injection 1.5 mA.
-     - ip1db; p1db prints the least quad current over the cycle at -16 dBm.
+     - Quad at 2 mA a side, injection 1.5 mA; see also row 18.
+     - ip1db; own row quad_current (the least quad current over the cycle at -16 dBm).
    * - 4
      - A running LO lifts the quad's common source by 0.1 to 0.2 V, pushes current into the DAC
        and raises M1's current by a quarter.
@@ -71,7 +75,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
    * - 9
      - Steps of 5.5 dB in the compression sweep read a true -16.0 dBm as -16.85 dBm.
      - medium
-     - -30 dBm reference, then 1 dB steps from -22 to -10 dBm.
+     - -30 dBm reference, then 1 dB steps from -22 to -10 dBm, later 2 dB steps for run time,
+       which the same test holds within 0.2 dB near -16 dBm.
      - tests/test_meas_compression.py, within 0.2 dB on a known third-order curve.
    * - 10
      - "Input-referred" had no node, so range, step and mismatch could be read at different nodes.
@@ -83,7 +88,7 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        long before a 1 to 5 MHz servo settles, so gain and compression were judged with extra
        M1 current and drain headroom.
      - high
-     - Each transient starts with the servo output at the LO common mode found by three secant
+     - Each transient starts with the servo output at the LO common mode found by two secant
        steps on short LO-on runs. The run fails when the mean IF common mode in the FFT window
        is more than 2 mV from its LO-off value.
      - conversion, p1db and carrier print the shift and fail on it.
@@ -96,8 +101,9 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        by adding the same extra current to the level-shift sink M13 and the follower source M11,
        so M9 keeps its current and only the drop across RF moves. The drain then sits between
        0.29 and 0.32 V at tt, ss_cold, ff_hot and fs at 1.14 V and -20 C.
-     - own rows usb_gain_skewed and ip1db_skewed (the skewed bench runs conversion and p1db with
-       the kit's fs and sf sections at each corner's supply, temperature and passives).
+     - own rows usb_gain_skewed and ip1db_skewed (the skewed_gain and skewed_p1db benches run
+       conversion and p1db with the kit's fs and sf sections at each corner's supply, temperature
+       and passives).
    * - 13
      - The start-up row compared the bias with its own final value, so a bias that never starts
        passed.
@@ -113,3 +119,38 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        error as a parameter. The drain control of row 12 adds the margin: the drain starts near
        0.3 V at every corner, and with the DAC 20 mV high it stays above 0.23 V.
      - own rows usb_gain_dac_cm and ip1db_dac_cm at -20 and +20 mV.
+   * - 15
+     - Part of the carrier never passes through the quad tails, so the load sees a code-independent
+       carrier that no tail-side fix alone removes (tt sample 9 of the first schematic, -33.9 dBc).
+     - high
+     - The carrier study switches each group's draws off in turn and prints the load and switch
+       carriers. On the present schematic the largest code-independent part comes from the M1/M2
+       length draw, in phase with the DAC step. On the extracted core each finger draws its own
+       length and the row is met on all 30 samples.
+     - make carrier-study (recorded in the design notes); carrier_trimmed on the extracted core;
+       core.toml rows out_balance and lo_feedthrough on the drawn wiring.
+   * - 16
+     - A step of 0.65 mV that follows vdd is 0.618 mV at 1.14 V, and 31 steps then span only
+       +/-9.6 mV.
+     - high
+     - The step stays near 0.69 mV and follows vdd, 0.673 mV at ss_cold on the extracted core,
+       so the range holds.
+     - own rows dac_step, dac_range, dac_step_passives and dac_range_passives at every corner.
+   * - 17
+     - With the 5 % step spread or an in-phase code-independent part, a -44 dBc term still fails at
+       ff_hot under the quadrature-only budget.
+     - high
+     - The budget is taken per corner with its own step, in phase and in quadrature. The study
+       prints both parts of each sample from the codes beside the null, and the carrier command
+       prints the quad's DC difference with the LO running in DAC steps.
+     - make carrier-study; carrier (quad_dc_steps); carrier_trimmed.
+   * - 18
+     - Under constant gm the quad's share falls to 0.74 of tt at ss_cold and rises to 1.35 at
+       ff_hot, where RL's drop triodes the switches.
+     - high
+     - The quad share is now vdd/8 across rsil, so it follows the signal current: 1.99, 1.78 and
+       2.19 mA a side at tt, ss_cold and ff_hot. The least current at -16 dBm is 0.17, 0.06 and
+       0.31 mA, short of 0.5 mA, because the tail's 2 f_LO current (about 1 mA peak) grows with
+       the DC current. A larger share cost the follower loop its gain. The row stays open with its
+       analysis in the design notes.
+     - own row quad_current, listed in signoff/pending; p1db prints gain_rise_max_db.

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, raw, spectrum
+from . import ngspice, probes, raw, spectrum
 from .errors import MeasurementError
-from .post import LOAD_OHM, IF_HZ, WINDOW, show, run_folder
+from .post import LOAD_OHM, IF_HZ, WINDOW, header_and_netlist, show, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 LO_HZ = 6.5e9
@@ -17,16 +17,17 @@ MIDDLE = 16
 CM_SETTLED_MV = 2.0
 
 SETTLE = """
-  * settle the LO common mode by secant steps on 5 ns LO-on runs
+  * settle the LO common mode by secant steps on 5 ns LO-on runs, two of them from the LO-off value
+  set trials = 2
   set vlo_old = "$vlo_try"
   set error_old = 0
   set slope = 0.25
   set step = 0
-  repeat 3
+  repeat $trials
     alterparam vlo_start=$vlo_try
     reset
     save v(ifp) v(ifn)
-    tran 1p 5n 0 1p
+    tran 5p 5n 0 5p
     let cm = (v(ifp) + v(ifn)) / 2
     meas tran cm_trial avg cm from=3n to=5n
     let error = cm_trial - ($cm_off)
@@ -50,15 +51,14 @@ def code_lines(code):
 
 
 def head():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this as a signoff command bench")
+    header, netlist = header_and_netlist()
+    # the extracted core comes in the netlist, the schematic core from its own file
+    core = [] if ngspice.defines(netlist, "core") else [f'.include "{ROOT}/spice/core.spice"']
     return "\n".join([
         "* carrier",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/core.spice"',
+        *core,
         f'.include "{ROOT}/spice/mixer.spice"',
         f'.include "{ROOT}/benches/ports.inc"',
         "vsupply vdd 0 {vdd}",
@@ -68,34 +68,91 @@ def head():
     ])
 
 
+# Calibration at the code held in $code: the output difference at both cal_dir settings
+EVALUATE = """
+  let bit4 = floor($code / 16)
+  let bit3 = floor($code / 8) - 2 * floor($code / 16)
+  let bit2 = floor($code / 4) - 2 * floor($code / 8)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit0 = $code - 2 * floor($code / 2)
+  alterparam code4=$&bit4
+  alterparam code3=$&bit3
+  alterparam code2=$&bit2
+  alterparam code1=$&bit1
+  alterparam code0=$&bit0
+  alterparam cal_direction=0
+  reset
+  op
+  let out0 = v(xdut.outp) - v(xdut.outn)
+  set out0 = "$&out0"
+  destroy
+  alterparam cal_direction=1
+  reset
+  op
+  let out1 = v(xdut.outp) - v(xdut.outn)
+  set out1 = "$&out1"
+  destroy
+  echo calibration_swing_code$code = $out1 $out0
+  let swing = ($out1) - ($out0)
+  set swing = "$&swing"
+"""
+
+
 def calibration_deck():
-    lines = [head(), ".control", "set num_threads=1", "alterparam if_emf=0", "alterparam lo_emf=0", "alterparam cal_enable=1"]
-    for code in range(32):
-        lines += code_lines(code)
-        for direction in (0, 1):
-            lines += [f"alterparam cal_direction={direction}", "reset", "op",
-                      f"let out{direction} = v(xdut.outp) - v(xdut.outn)", f'set out{direction} = "$&out{direction}"', "destroy"]
-        lines.append(f"echo calibration_swing_code{code} = $out1 $out0")
+    """Both ends of the code range, then a bisection for the sign change of the swing."""
+    lines = [head(), ".control", "set num_threads=1", "alterparam if_emf=0", "alterparam lo_emf=0", "alterparam cal_enable=1",
+             "set code = 0", EVALUATE, 'set swing_low = "$swing"',
+             "set code = 31", EVALUATE,
+             "set low = 0", "set high = 31",
+             "repeat 5",
+             "  let gap = $high - $low",
+             "  if $&gap > 1",
+             "  let middle = floor(($low + $high) / 2)",
+             '  set code = "$&middle"',
+             EVALUATE,
+             "  let same = ($swing) * ($swing_low)",
+             "  if $&same > 0",
+             '    set low = "$code"',
+             '    set swing_low = "$swing"',
+             "  else",
+             '    set high = "$code"',
+             "  end",
+             "  end",
+             "end"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def transient_deck(code_trimmed):
+def quad_branches():
+    """Quad currents by side and by output, as signed sums of device probes."""
+    devices = probes.netlist_devices(os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "core.spice")
+    return {"quad_p": probes.quad_side(devices, "p"), "quad_n": probes.quad_side(devices, "n"),
+            **probes.switch_pairs(devices)}
+
+
+def summed(plot, terms):
+    return sum((1.0 if term[0] == "+" else -1.0) * np.asarray(plot[f"i({term[1:]})"], dtype=float) for term in terms)
+
+
+def transient_deck(code_trimmed, saved=()):
     lines = [head(), ".control", "set num_threads=1", "set filetype=binary",
              "alterparam f_lo=6.5g"]
     # repeat one calibration point so that the mismatch draw can be compared with the first run
-    lines += code_lines(MIDDLE) + ["alterparam if_emf=0", "alterparam lo_emf=0", "alterparam cal_enable=1",
+    lines += code_lines(0) + ["alterparam if_emf=0", "alterparam lo_emf=0", "alterparam cal_enable=1",
                                    "alterparam cal_direction=0", "reset", "op",
                                    "let out0 = v(xdut.outp) - v(xdut.outn)", "print out0", "destroy",
                                    "alterparam if_emf=44.7m", "alterparam lo_emf=0.316", "alterparam cal_enable=0"]
+    # the middle code starts where the trimmed one settled, since the code hardly moves the LO common mode
     for label, code in (("trimmed", code_trimmed), ("middle", MIDDLE)):
+        settle = ["let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"'] if label == "trimmed" else []
         lines += code_lines(code) + [
             "reset", "op",
             "let cm_off = (v(ifp) + v(ifn)) / 2", f"echo cm_off_{label} = $&cm_off",
-            'set cm_off = "$&cm_off"',
-            "let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"',
+            'set cm_off = "$&cm_off"', *settle,
             "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free", "destroy",
-            SETTLE,
-            "alterparam vlo_start=$vlo_try", "reset", "save time v(rfout) v(ifp) v(ifn)", "tran 1p 8n 0 1p", f"write carrier_{label}.raw", "destroy"]
+            SETTLE if label == "trimmed" else "",
+            "alterparam vlo_start=$vlo_try", "reset",
+            "save time v(rfout) v(ifp) v(ifn) v(xdut.outp) v(xdut.outn) " + (" ".join(saved) if label == "trimmed" else ""),
+            "tran 2p 8n 0 2p", f"write carrier_{label}.raw", "destroy"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -107,29 +164,62 @@ def value(text, name):
 
 
 def null_code(log_text):
-    """The code whose calibration swing is closest to zero, and the swings by code."""
-    swings = []
-    for code in range(32):
-        found = re.findall(rf"^calibration_swing_code{code} = (\S+) (\S+)$", log_text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"no calibration swing for code {code}")
-        swings.append(float(found[0][0]) - float(found[0][1]))
-    swings = np.array(swings)
-    steps = np.diff(swings)
+    """The code whose calibration swing is closest to zero, the swings found by code, and the mean step (V)."""
+    swings = {}
+    for code, high, low in re.findall(r"^calibration_swing_code(\d+) = (\S+) (\S+)$", log_text, re.MULTILINE):
+        if int(code) in swings:
+            raise MeasurementError(f"code {code} was calibrated twice")
+        swings[int(code)] = float(high) - float(low)
+    if 0 not in swings or 31 not in swings:
+        raise MeasurementError("no calibration swing at both ends of the code range")
+    codes = sorted(swings)
+    values = np.array([swings[code] for code in codes])
+    steps = np.diff(values)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasurementError("the calibration swing is not monotonic in the code")
-    return int(np.argmin(np.abs(swings))), swings
+    # an offset beyond the range is trimmed as far as the range goes
+    if values[0] * values[-1] > 0:
+        best = min((0, 31), key=lambda code: abs(swings[code]))
+        return best, swings, abs(swings[31] - swings[0]) / 31
+    crossing = [code for code in codes if code + 1 in swings and swings[code] * swings[code + 1] <= 0]
+    if not crossing:
+        raise MeasurementError("the bisection left no pair of adjacent codes across the null")
+    pair = (crossing[0], crossing[0] + 1)
+    best = min(pair, key=lambda code: abs(swings[code]))
+    return best, swings, abs(swings[31] - swings[0]) / 31
+
+
+def quad_difference(plot, time, inside, branches, step_v):
+    """The quad's DC difference with the LO running, in DAC steps, which the DC null should hold near zero.
+
+    A calibration step is the output difference of one code across both loads, so the loads'
+    resistance, taken from their DC drop, turns it into a current.
+    """
+    span = time[inside][-1] - time[inside][0]
+
+    def mean(values):
+        return float(np.trapezoid(values[inside], time[inside]) / span)
+
+    supply = float(os.environ["SIGNOFF_VDD"])
+    loads = sum((supply - mean(plot[f"v(xdut.{output})"])) / mean(summed(plot, branches[output]))
+                for output in ("outp", "outn"))
+    difference = mean(summed(plot, branches["quad_p"]) - summed(plot, branches["quad_n"]))
+    show("quad_dc_difference_ua", 1e6 * difference)
+    show("quad_dc_steps", difference * loads / step_v)
 
 
 def main():
     folder = run_folder()
     calibration = ngspice.run(folder, "calibration", calibration_deck())
-    code, swings = null_code(calibration)
+    code, swings, step_v = null_code(calibration)
     show("trim_code", code)
-    show("calibration_step_mv", 1e3 * float(np.mean(np.abs(np.diff(swings)))))
+    show("calibration_step_mv", 1e3 * step_v)
+    show("calibration_residual_steps", swings[code] / step_v)
 
-    transient = ngspice.run(folder, "transient", transient_deck(code))
-    before = re.findall(rf"^calibration_swing_code{MIDDLE} = \S+ (\S+)$", calibration, re.MULTILINE)
+    branches = quad_branches()
+    saved = sorted({term[1:] for terms in branches.values() for term in terms})
+    transient = ngspice.run(folder, "transient", transient_deck(code, saved))
+    before = re.findall(r"^calibration_swing_code0 = \S+ (\S+)$", calibration, re.MULTILINE)
     again = value(transient, "out0") - float(before[0])
     if abs(again) > 1e-6:
         raise MeasurementError(f"the second run drew another mismatch sample (output moved {again:.3g} V)")
@@ -148,6 +238,8 @@ def main():
         tones = spectrum.mixer_tones(time, plot["v(rfout)"], np.zeros_like(plot["v(rfout)"]), LO_HZ, IF_HZ,
                                      WINDOW[0], WINDOW[1], LOAD_OHM)
         results[label] = -tones.carrier_dbc
+        if label == "trimmed":
+            quad_difference(plot, time, inside, branches, step_v)
     show("suppression_trimmed_dbc", results["trimmed"])
     show("suppression_untrimmed_dbc", results["middle"])
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from pathlib import Path
 
 from .errors import MeasurementError
 
@@ -29,3 +30,9 @@ def run(folder, name, text):
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}"
                                + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log} and {messages}")
     return printed
+
+
+def defines(netlist, cell):
+    """Whether the netlist file holds a subcircuit of that name, as the extracted core does."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    return bool(pattern.search(Path(netlist).read_text(errors="replace")))

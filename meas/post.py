@@ -16,15 +16,21 @@ IF_HZ = 500e6
 WINDOW = (4e-9, 8e-9)
 CM_SETTLED_MV = 2.0
 
-M1 = "i(@n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids])"
-QUAD_P = ("i(@n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids])", "i(@n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids])")
-
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set: run this from a signoff bench")
     return Path(folder)
+
+
+def header_and_netlist():
+    """The corner header and the cells' netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this as a signoff command bench")
+    return header, netlist
 
 
 def supply_volts():
@@ -49,15 +55,21 @@ def window_mean(time, values):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def follower_source(plot):
+    """The follower source's trace: x1/n in the schematic, x1_n in the extracted core's flat netlist."""
+    names = [name for name in ("v(xdut.xcore.xgm.fsp)", "v(xdut.xcore.xgm_fsp)") if name in plot]
+    if len(names) != 1:
+        raise MeasurementError(f"expected the follower source under one of its two names, found {names}")
+    return names[0]
+
+
 def operating_point(record):
     """Means over the FFT window of the nodes and branches that the design review asks for."""
     plot = record.plot("transient")
     time = np.asarray(plot["time"], dtype=float)
     mean = {
         "d1_v": window_mean(time, plot["v(xdut.d1p)"]),
-        "follower_source_v": window_mean(time, plot["v(xdut.xcore.xgm.fsp)"]),
-        "m1_ma": 1e3 * window_mean(time, plot[M1]),
-        "quad_side_ma": 1e3 * window_mean(time, plot[QUAD_P[0]] + plot[QUAD_P[1]]),
+        "follower_source_v": window_mean(time, plot[follower_source(plot)]),
         "if_cm_current_ua": 1e6 * window_mean(time, -plot["i(edac)"]),
         "if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2),
         "vlo_cm_v": window_mean(time, plot["v(xdut.xbias.vlo_cm)"]),
@@ -123,7 +135,7 @@ def p1db():
     if abs(base + 20.0) > 0.05:
         raise MeasurementError(f"the IF source gives {base:.2f} dBm, not -20 dBm")
     cm_off = cm_off_volts(folder)
-    levels = [-30] + list(range(-22, -9))
+    levels = [-30] + list(range(-22, -9, 2))
     outputs = []
     for level in levels:
         record = raw.read(folder / f"p1db_{level}.raw")
@@ -132,14 +144,14 @@ def p1db():
         outputs.append(tones_at(time, plot, 6.5e9).upper_dbm)
         if level == -16:
             inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-            quad = plot[QUAD_P[0]] + plot[QUAD_P[1]]
-            show("quad_least_ma_16dbm", 1e3 * float(np.min(quad[inside])))
             show("d1_least_v_16dbm", float(np.min(plot["v(xdut.d1p)"][inside])))
             for key, value in mean.items():
                 show(f"{key}_16dbm", value)
     gain = np.array(outputs) - np.array(levels)
     for level, value in zip(levels, gain):
         show(f"gain_{-level}dbm_db", value)
+    # expansion before compression: a quad half that cuts off lifts the gain first
+    show("gain_rise_max_db", float(np.max(gain) - gain[0]))
     # A mixer that has not lost 1 dB at the top of the sweep is reported at the top level, a lower bound
     p1db, bound = compression.input_p1db_or_bound(levels, outputs, reference_dbm=-30.0)
     show("ip1db_lower_bound", int(bound))

@@ -1,21 +1,22 @@
 """Gain and compression at the kit's skewed MOS sections, fs (fast NMOS, slow PMOS) and sf (the reverse).
 
-A signoff command bench: for each section it copies the corner's header with the MOS sections
-swapped, runs the project's own conversion and p1db decks on it, measures them with meas.post and
-prints each figure with the section's name, then the worst of the two sections. Supply, temperature
-and passives stay those of the corner.
+A signoff command bench, `python3 -m meas.skewed conversion` or `python3 -m meas.skewed p1db`: for
+each section it copies the corner's header with the MOS sections swapped, runs the project's own deck
+of that name on it, measures it with meas.post and prints each figure with the section's name, then
+the worst of the two sections. Supply, temperature and passives stay those of the corner. The two
+deck types are two benches, so that signoff can give them two cores while each runs one ngspice at
+a time.
 """
 
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice
 from .errors import MeasurementError
-from .post import run_folder
+from .post import header_and_netlist, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ("fs", "sf")
@@ -44,6 +45,9 @@ def deck_text(bench, header, netlist):
         path = (source.parent / match.group(1)).resolve()
         if not path.exists():
             raise MeasurementError(f"{source}: include {match.group(1)} not found")
+        # the extracted core comes in the netlist
+        if path == ROOT / "spice" / "core.spice" and ngspice.defines(netlist, "core"):
+            return "* core from the netlist"
         return f'.include "{path}"'
 
     body = INCLUDE.sub(absolute, "\n".join(lines[1:]))
@@ -72,32 +76,30 @@ def one(section, bench, header_text, netlist, top):
     return section, bench, run_bench(folder, bench, deck_text(bench, header, netlist))
 
 
-def main():
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise MeasurementError(f"name one deck of {', '.join(BENCHES)}: python3 -m meas.skewed DECK")
+    bench = argv[0]
     top = run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this as a signoff command bench")
+    header, netlist = header_and_netlist()
     header_text = Path(header).read_text()
-    # one worker per section, its benches one after the other, each ngspice run single-threaded
-    def section_runs(section):
-        return [one(section, bench, header_text, netlist, top) for bench in BENCHES]
-
-    with ThreadPoolExecutor(max_workers=len(SECTIONS)) as pool:
-        results = [result for runs in pool.map(section_runs, SECTIONS) for result in runs]
-    figures = {(section, bench): values for section, bench, values in results}
-    for (section, bench), values in sorted(figures.items()):
-        for name in ("usb_gain_min_db", "d1_v_6g5", "m1_ma_6g5", "ip1db_dbm", "ip1db_lower_bound",
-                     "d1_least_v_16dbm", "quad_least_ma_16dbm"):
+    # one ngspice run at a time, since signoff has already handed out the cores
+    figures = {section: one(section, bench, header_text, netlist, top)[2] for section in SECTIONS}
+    for section, values in figures.items():
+        for name in ("usb_gain_min_db", "d1_v_6g5", "ip1db_dbm", "ip1db_lower_bound", "gain_rise_max_db",
+                     "d1_least_v_16dbm"):
             if name in values:
                 print(f"{name}_{section} = {values[name]:.6g}")
-    print(f"usb_gain_min_db = {min(figures[(s, 'conversion')]['usb_gain_min_db'] for s in SECTIONS):.6g}")
-    print(f"ip1db_dbm = {min(figures[(s, 'p1db')]['ip1db_dbm'] for s in SECTIONS):.6g}")
+    worst = "usb_gain_min_db" if bench == "conversion" else "ip1db_dbm"
+    missing = [section for section in SECTIONS if worst not in figures[section]]
+    if missing:
+        raise MeasurementError(f"meas.post {bench} printed no {worst} for {', '.join(missing)}")
+    print(f"{worst} = {min(figures[section][worst] for section in SECTIONS):.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"skewed: {error}", file=sys.stderr)
         sys.exit(1)

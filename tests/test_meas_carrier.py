@@ -5,34 +5,62 @@ from meas.errors import MeasurementError
 
 
 def swing_log(swings):
-    return "\n".join(f"calibration_swing_code{code} = {value:.6e} 0.0" for code, value in enumerate(swings))
+    return "\n".join(f"calibration_swing_code{code} = {value:.6e} 0.0" for code, value in swings.items())
+
+
+def bisected(swings):
+    """The codes that the calibration deck visits: both ends, then the bisection."""
+    visited = {0: swings[0], 31: swings[31]}
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        visited[middle] = swings[middle]
+        if swings[middle] * swings[low] > 0:
+            low = middle
+        else:
+            high = middle
+    return visited
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_null_is_the_code_nearest_zero_either_slope(sign):
     # zero crossing at code 20.3, so code 20 is nearest
     swings = [sign * 0.004 * (code - 20.3) for code in range(32)]
-    code, found = null_code(swing_log(swings))
+    code, found, step = null_code(swing_log(bisected(swings)))
     assert code == 20
     assert found[20] == pytest.approx(swings[20])
+    assert step == pytest.approx(0.004)
+
+
+def test_nearer_code_above_the_crossing():
+    swings = [0.004 * (code - 9.7) for code in range(32)]
+    assert null_code(swing_log(bisected(swings)))[0] == 10
 
 
 def test_null_at_the_end_of_the_range():
     swings = [0.004 * (code + 3.0) for code in range(32)]
-    assert null_code(swing_log(swings))[0] == 0
+    assert null_code(swing_log(bisected(swings)))[0] == 0
+    assert null_code(swing_log(bisected([-value for value in swings])))[0] == 0
 
 
 def test_non_monotonic_swing_fails():
-    swings = [0.004 * (code - 10) for code in range(32)]
-    swings[5], swings[6] = swings[6], swings[5]
+    swings = {code: 0.004 * (code - 10) for code in (0, 15, 7, 8, 31)}
+    swings[15], swings[7] = swings[7], swings[15]
     with pytest.raises(MeasurementError):
         null_code(swing_log(swings))
 
 
-def test_missing_code_fails():
-    text = "\n".join(line for line in swing_log([0.004 * code for code in range(32)]).splitlines() if "code7 " not in line)
+def test_missing_end_code_fails():
+    swings = bisected([0.004 * (code - 12.2) for code in range(32)])
+    del swings[31]
     with pytest.raises(MeasurementError):
-        null_code(text)
+        null_code(swing_log(swings))
+
+
+def test_no_adjacent_pair_across_the_null_fails():
+    swings = {code: 0.004 * (code - 12.2) for code in (0, 7, 15, 31)}
+    with pytest.raises(MeasurementError):
+        null_code(swing_log(swings))
 
 
 def test_code_bits_offset_binary():

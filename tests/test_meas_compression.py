@@ -54,3 +54,10 @@ def test_bound_form_finds_a_crossing_inside_the_sweep():
     result, bound = compression.input_p1db_or_bound(SWEEP, third_order(SWEEP, -15.3))
     assert not bound
     assert result == pytest.approx(-15.3, abs=0.2)
+
+
+def test_two_db_grid_near_the_limit():
+    # the bench steps 2 dB; a true P1dB near the -16 dBm limit must still come back within 0.2 dB
+    sweep = np.array([-30.0] + list(range(-22, -9, 2)), dtype=float)
+    for true_p1db in (-17.0, -16.0, -15.0):
+        assert compression.input_p1db(sweep, third_order(sweep, true_p1db)) == pytest.approx(true_p1db, abs=0.2)

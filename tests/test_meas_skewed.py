@@ -1,6 +1,7 @@
 import pytest
 
 from meas.errors import MeasurementError
+from meas import skewed
 from meas.skewed import deck_text, skewed_header
 
 HEADER = """* ss_cold
@@ -34,6 +35,7 @@ def test_a_mismatch_header_fails():
 def test_deck_keeps_its_title_first_and_includes_become_absolute(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss\n.ends\n")
     text = deck_text("conversion", header, netlist)
     lines = text.splitlines()
     assert lines[0].startswith("* conversion")
@@ -41,3 +43,50 @@ def test_deck_keeps_its_title_first_and_includes_become_absolute(tmp_path):
     included = [line for line in lines if line.startswith(".include")][2:]
     assert included and all(line.split('"')[1].startswith("/") for line in included)
     assert any(line.endswith('benches/ports.inc"') for line in included)
+    assert any(line.endswith('spice/core.spice"') for line in included)
+
+
+def test_extracted_core_replaces_its_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core ifp ifn\nX0 a b c d sg13_lv_nmos w=5u l=0.13u\n.ends\n")
+    text = deck_text("conversion", tmp_path / "header.spice", netlist)
+    assert not any(line.endswith('spice/core.spice"') for line in text.splitlines())
+
+
+@pytest.mark.parametrize("argv", [[], ["noise"], ["conversion", "p1db"]])
+def test_the_command_names_exactly_one_deck(argv, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        skewed.main(argv)
+
+
+def fake_runs(monkeypatch, tmp_path, figures):
+    header = tmp_path / "corner.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    runs = []
+
+    def one(section, bench, header_text, netlist, top):
+        runs.append((section, bench))
+        assert f"mos_{section}" in skewed_header(header_text, section)
+        return section, bench, figures[section]
+
+    monkeypatch.setattr(skewed, "one", one)
+    return runs
+
+
+def test_the_worse_section_is_printed_for_its_deck_alone(monkeypatch, tmp_path, capsys):
+    runs = fake_runs(monkeypatch, tmp_path, {"fs": {"ip1db_dbm": -10.0}, "sf": {"ip1db_dbm": -12.5}})
+    skewed.main(["p1db"])
+    out = capsys.readouterr().out.splitlines()
+    assert runs == [("fs", "p1db"), ("sf", "p1db")]
+    assert "ip1db_dbm = -12.5" in out and "ip1db_dbm_fs = -10" in out
+    assert not any(line.startswith("usb_gain_min_db") for line in out)
+
+
+def test_a_section_without_the_figure_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, {"fs": {"usb_gain_min_db": -5.0}, "sf": {"d1_v_6g5": 0.3}})
+    with pytest.raises(MeasurementError):
+        skewed.main(["conversion"])

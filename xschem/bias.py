@@ -6,7 +6,7 @@ PORTS = ["vdd", "vss", "ifp", "ifn", "pb_fb", "pb_inj", "nb_ls", "nb_dac",
 
 P = dict(
     rb_l="78u", bm_l="1u", bm_scale=1.0,        # beta multiplier resistor length, 3 bends
-    rdac_l="37.8u", rdacp_l="12.1u",   # dac reference resistor lengths, rsil (1 bend) and rppd
+    rdac_l="42.3u", rdacp_l="13.5u",   # dac reference resistor lengths, rsil (1 bend) and rppd
     fb_sink_w="6u", fb_sink_ng=3,
     inj_sink_w="10u", inj_sink_ng=5,
     ls_src_w="36u", ls_src_ng=9,
@@ -17,6 +17,8 @@ P = dict(
     cd1r="10u", cvcm="50u", cout="50u",
     rleak_l="96u", rleak_b=7, ota_p_w="128u", ota_p_ng=32,
     dq_tail_w="1u", dq_tail_ng=1, cdq="60u",
+    rq_l="160u",                      # quad share resistor
+    ct="20u",                         # side of the dac mirror loop's Miller capacitor
 )
 if len(sys.argv) > 2:
     for item in sys.argv[2:]:
@@ -46,6 +48,18 @@ def cmim(name, w, l, top, bottom, note):
     groups[-1][1].append(("cmim", name, dict(w=w, l=l), dict(P=top, M=bottom), note))
 
 
+def amplifier(prefix, tail, pair, gate_a, gate_b, diode, out, notes):
+    """A PMOS-input amplifier of five devices: tail PREFIX5 from pbias, pair PREFIX1 (gate_a, on the
+    mirror's diode side) and PREFIX2 (gate_b, on the output side), and an NMOS mirror load PREFIX3/4
+    at 2u/2u. tail and pair are (w, ng) at L = 1u; notes gives the five size reasons in that order."""
+    node = f"{prefix[1].lower()}tail"
+    pmos(f"{prefix}5", tail[0], "1u", tail[1], node, "pbias", "vdd", "vdd", notes[0])
+    pmos(f"{prefix}1", pair[0], "1u", pair[1], diode, gate_a, node, node, notes[1])
+    pmos(f"{prefix}2", pair[0], "1u", pair[1], out, gate_b, node, node, notes[2])
+    nmos(f"{prefix}3", "2u", "2u", 1, diode, diode, "vss", "vss", notes[3])
+    nmos(f"{prefix}4", "2u", "2u", 1, out, diode, "vss", "vss", notes[4])
+
+
 # beta multiplier
 group("constant-gm reference")
 nmos("MB1", f"{8*P['bm_scale']:.3g}u", P["bm_l"], 4, "nbias", "nbias", "vss", "vss", "1x, sets Vov for I = V(rb)/R")
@@ -72,25 +86,38 @@ for index in range(8):
     top = ["vdd", "div1", "div2", "div3", "div4", "div5", "div6", "vdac"][index]
     bottom = ["div1", "div2", "div3", "div4", "div5", "div6", "vdac", "vss"][index]
     res("rppd", f"RD{index + 1}", "0.5u", "20u", top, bottom, "vss", "vdd/8 divider, 8 equal units of about 10 kohm: about 14 uA from vdd" if index == 0 else "divider unit, matches RD1")
-pmos("MA5", P["amp_tail_w"], "1u", P["amp_tail_ng"], "atail", "pbias", "vdd", "vdd", "amplifier tail, about 10 uA")
-pmos("MA1", "2u", "1u", 1, "aout_b", "vdac", "atail", "atail", "input pair, L of 1u for matching at 5 uA a side")
-pmos("MA2", "2u", "1u", 1, "ngdac", "vrdac", "atail", "atail", "matched to MA1")
-nmos("MA3", "2u", "2u", 1, "aout_b", "aout_b", "vss", "vss", "mirror load, L of 2u for matching and output resistance")
-nmos("MA4", "2u", "2u", 1, "ngdac", "aout_b", "vss", "vss", "matched to MA3")
+amplifier("MA", (P["amp_tail_w"], P["amp_tail_ng"]), ("2u", 1), "vdac", "vrdac", "aout_b", "ngdac", (
+    "amplifier tail, about 10 uA", "input pair, L of 1u for matching at 5 uA a side", "matched to MA1",
+    "mirror load, L of 2u for matching and output resistance", "matched to MA3"))
 cmim("CA", "10u", "10u", "ngdac", "vss", "dominant pole of the dac loop")
 nmos("MNR", "40u", "1u", 8, "pdac", "ngdac", "vrdac", "vss", "forces vdd/8 across RDAC and RDACP")
-res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vrdm", "vss", "a quarter of the dac reference, 540 ohm; I = vdd/8/R = 68 uA sets the 0.70 mV step", bends=1)
-res("rppd", "RDACP", "2u", P["rdacp_l"], "vrdm", "vss", "vss", "three quarters, 1.6 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance")
+res("rsil", "RDAC", "1u", P["rdac_l"], "vrdac", "vrdm", "vss", "a quarter of the dac reference, 600 ohm; I = vdd/8/R = 61 uA sets the 0.69 mV step", bends=1)
+res("rppd", "RDACP", "2u", P["rdacp_l"], "vrdm", "vss", "vss", "three quarters, 1.8 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance")
 pmos("MPD", "32u", "1u", 8, "pdac", "pdac", "vdd", "vdd", "diode of the dac mirror")
-pmos("MPM", "32u", "1u", 8, "nb_dac", "pdac", "vdd", "vdd", "1:1 copy into the nb_dac diode")
-nmos("MND", "16u", "1u", 4, "nb_dac", "nb_dac", "vss", "vss", "four dac units, 4 x 17 uA")
+pmos("MPM", "32u", "1u", 8, "ydac", "pdac", "vdd", "vdd", "1:1 copy into MND")
+nmos("MSR", "1.4u", "0.13u", 1, "ydac", "vdd", "xdac", "vss", "copy of the four-unit steering switch, on: MND's drain sits as far below ydac as a unit's below d1")
+nmos("MND", "16u", "1u", 4, "xdac", "nb_dac", "vss", "vss", "four dac units, 4 x 15 uA; its gate is set by MT1 to MT5, not by a diode")
+amplifier("MT", (P["amp_tail_w"], P["amp_tail_ng"]), ("8u", 2), "ydac", "div6", "tout_b", "nb_dac", (
+    "amplifier tail, about 10 uA, as the dac loop", "input pair as MQ1, weak inversion at a 0.3 V input; senses ydac",
+    "matched to MT1; holds ydac at vdd/4, the d1 level, so the units and MND see one drain voltage",
+    "mirror load, as MA3", "matched to MT3"))
+cmim("CT", P["ct"], P["ct"], "ydac", "nb_dac", "Miller capacitor across MND, about 0.6 pF: the loop crosses 0 dB at 65 to 82 MHz with 76 to 82 deg of margin over the corners")
+
+group("quad share")
+amplifier("MU", (P["amp_tail_w"], P["amp_tail_ng"]), ("2u", 1), "vdac", "vrq", "uout_b", "ngq", (
+    "amplifier tail, about 10 uA, as the dac loop", "input pair at vdd/8, as the dac loop", "matched to MU1",
+    "mirror load, as MA3", "matched to MU3"))
+cmim("CU", "10u", "10u", "ngq", "vss", "dominant pole of the loop, as CA")
+nmos("MNQ", "40u", "1u", 8, "pq", "ngq", "vrq", "vss", "forces vdd/8 across RQ")
+res("rsil", "RQ", "1u", P["rq_l"], "vrq", "vss", "vss", "rsil alone, 1.1 kohm: 125 uA that follows vdd/R like the signal current, so the quad keeps its share of it at every corner")
+pmos("MPQ", "44.8u", "0.3u", 8, "pq", "pq", "vdd", "vdd", "diode of the quad share, the density of MPS")
 
 group("1:8 replica of one mixer half")
 nmos("M1R", "20u", "0.13u", 4, "d1r", "vcm_if", "vss", "vss", "1:8 of M1")
 pmos("M7R", "15u", "0.3u", 3, "d1r", "pb_inj", "vdd", "vdd", "1:8 of M7")
 nmos("MDR", "8u", "1u", 2, "d1r", "nb_dac", "vss", "vss", "two dac units, 31/16 of the mid code")
 nmos("M3R", "10u", "0.13u", 2, "vlo_r", "vlo_r", "d1r", "vss", "1:4 of one switch, diode")
-pmos("MPS", "22.4u", "0.3u", 4, "vlo_r", "pb_inj", "vdd", "vdd", "250 uA; wider than 1:6 of M7 for its low Vsd")
+pmos("MPS", "89.6u", "0.3u", 16, "vlo_r", "pq", "vdd", "vdd", "250 uA, twice MPQ: sets the quad at 8 x 250 uA through the replica; wide, so it stays saturated with 0.15 V across it at ss_cold")
 pmos("M9R", "50u", "0.13u", 10, "vss", "d1r", "fsr", "fsr", "1:8 of M9")
 pmos("M11R", "30u", "0.3u", 6, "fsr", "pb_fb", "vdd", "vdd", "1:8 of M11")
 for index in range(8):
@@ -103,11 +130,11 @@ if P["cvcm"] != "0":
     cmim("CV", P["cvcm"], P["cvcm"], "vcm_if", "vss", "holds vcm_if quiet")
 
 group("M1 drain control")
-pmos("MQ5", P["dq_tail_w"], "1u", P["dq_tail_ng"], "qtail", "pbias", "vdd", "vdd", "tail, about 3 uA: low gm keeps the loop slow")
-pmos("MQ1", "8u", "1u", 2, "qa", "div6", "qtail", "qtail", "8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target vdd/4 from the dac divider")
-pmos("MQ2", "8u", "1u", 2, "vx", "d1r", "qtail", "qtail", "matched to MQ1; senses the replica M1 drain")
-nmos("MQ3", "2u", "2u", 1, "qa", "qa", "vss", "vss", "mirror load, L of 2u for matching and output resistance")
-nmos("MQ4", "2u", "2u", 1, "vx", "qa", "vss", "vss", "matched to MQ3")
+amplifier("MQ", (P["dq_tail_w"], P["dq_tail_ng"]), ("8u", 2), "div6", "d1r", "qa", "vx", (
+    "tail, about 3 uA: low gm keeps the loop slow",
+    "8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target vdd/4 from the dac divider",
+    "matched to MQ1; senses the replica M1 drain", "mirror load, L of 2u for matching and output resistance",
+    "matched to MQ3"))
 cmim("CQ", P["cdq"], P["cdq"], "vx", "vss", "about 5 pF dominant pole: settles in 0.3 us with no overshoot, below the servo")
 nmos("MX1", "32u", "1u", 8, "xd", "vx", "vss", "vss", "extra level-shift current, about 150 uA at tt; x6 in M13 through the nb_ls diode")
 pmos("MXD", "32u", "1u", 8, "xd", "xd", "vdd", "vdd", "diode of the extra-current mirror")

@@ -176,14 +176,14 @@ C {lab_pin.sym} 1780 1640 0 0 {name=l94 lab=ngdac}
 C {lab_pin.sym} 1820 1670 0 1 {name=l95 lab=vrdac}
 C {lab_pin.sym} 1820 1640 0 1 {name=l96 lab=vss}
 T {forces vdd/8 across RDAC and RDACP} 1740 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=37.8u model=rsil body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=42.3u model=rsil body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2100 1610 0 1 {name=l97 lab=vrdac}
 C {lab_pin.sym} 2100 1670 0 1 {name=l98 lab=vrdm}
-T {a quarter of the dac reference, 540 ohm; I = vdd/8/R = 68 uA sets the 0.70 mV step} 2040 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=12.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {a quarter of the dac reference, 600 ohm; I = vdd/8/R = 61 uA sets the 0.69 mV step} 2040 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1870 0 1 {name=l99 lab=vrdm}
 C {lab_pin.sym} 0 1930 0 1 {name=l100 lab=vss}
-T {three quarters, 1.6 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance} -60 1950 0 0 0.2 0.2 {}
+T {three quarters, 1.8 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance} -60 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=MPD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 280 1900 0 0 {name=l102 lab=pdac}
@@ -193,312 +193,403 @@ T {diode of the dac mirror} 240 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MPM l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1870 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 580 1900 0 0 {name=l106 lab=pdac}
-C {lab_pin.sym} 620 1930 0 1 {name=l107 lab=nb_dac}
+C {lab_pin.sym} 620 1930 0 1 {name=l107 lab=ydac}
 C {lab_pin.sym} 620 1900 0 1 {name=l108 lab=vdd}
-T {1:1 copy into the nb_dac diode} 540 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MND l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1870 0 1 {name=l109 lab=nb_dac}
-C {lab_pin.sym} 880 1900 0 0 {name=l110 lab=nb_dac}
-C {lab_pin.sym} 920 1930 0 1 {name=l111 lab=vss}
+T {1:1 copy into MND} 540 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MSR l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 1 {name=l109 lab=ydac}
+C {lab_pin.sym} 880 1900 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 920 1930 0 1 {name=l111 lab=xdac}
 C {lab_pin.sym} 920 1900 0 1 {name=l112 lab=vss}
-T {four dac units, 4 x 17 uA} 840 1950 0 0 0.2 0.2 {}
-T {1:8 replica of one mixer half} 0 2250 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2360 0 0 {name=M1R l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2330 0 1 {name=l113 lab=d1r}
-C {lab_pin.sym} -20 2360 0 0 {name=l114 lab=vcm_if}
-C {lab_pin.sym} 20 2390 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 20 2360 0 1 {name=l116 lab=vss}
-T {1:8 of M1} -60 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2360 0 0 {name=M7R l=0.3u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2330 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 280 2360 0 0 {name=l118 lab=pb_inj}
-C {lab_pin.sym} 320 2390 0 1 {name=l119 lab=d1r}
-C {lab_pin.sym} 320 2360 0 1 {name=l120 lab=vdd}
-T {1:8 of M7} 240 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2360 0 0 {name=MDR l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2330 0 1 {name=l121 lab=d1r}
-C {lab_pin.sym} 580 2360 0 0 {name=l122 lab=nb_dac}
-C {lab_pin.sym} 620 2390 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 620 2360 0 1 {name=l124 lab=vss}
-T {two dac units, 31/16 of the mid code} 540 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2360 0 0 {name=M3R l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2330 0 1 {name=l125 lab=vlo_r}
-C {lab_pin.sym} 880 2360 0 0 {name=l126 lab=vlo_r}
-C {lab_pin.sym} 920 2390 0 1 {name=l127 lab=d1r}
-C {lab_pin.sym} 920 2360 0 1 {name=l128 lab=vss}
-T {1:4 of one switch, diode} 840 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2360 0 0 {name=MPS l=0.3u w=22.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2330 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 1180 2360 0 0 {name=l130 lab=pb_inj}
-C {lab_pin.sym} 1220 2390 0 1 {name=l131 lab=vlo_r}
-C {lab_pin.sym} 1220 2360 0 1 {name=l132 lab=vdd}
-T {250 uA; wider than 1:6 of M7 for its low Vsd} 1140 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2360 0 0 {name=M9R l=0.13u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2330 0 1 {name=l133 lab=fsr}
-C {lab_pin.sym} 1480 2360 0 0 {name=l134 lab=d1r}
-C {lab_pin.sym} 1520 2390 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 1520 2360 0 1 {name=l136 lab=fsr}
-T {1:8 of M9} 1440 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2360 0 0 {name=M11R l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2330 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 1780 2360 0 0 {name=l138 lab=pb_fb}
-C {lab_pin.sym} 1820 2390 0 1 {name=l139 lab=fsr}
-C {lab_pin.sym} 1820 2360 0 1 {name=l140 lab=vdd}
-T {1:8 of M11} 1740 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 2360 0 0 {name=RFR1 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 2330 0 1 {name=l141 lab=fsr}
-C {lab_pin.sym} 2100 2390 0 1 {name=l142 lab=rf1}
-T {8 x RF in series} 2040 2410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 2620 0 0 {name=RFR2 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2590 0 1 {name=l143 lab=rf1}
-C {lab_pin.sym} 0 2650 0 1 {name=l144 lab=rf2}
-T {RF copy} -60 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 2620 0 0 {name=RFR3 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 2590 0 1 {name=l145 lab=rf2}
-C {lab_pin.sym} 300 2650 0 1 {name=l146 lab=rf3}
-T {RF copy} 240 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 2620 0 0 {name=RFR4 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 2590 0 1 {name=l147 lab=rf3}
-C {lab_pin.sym} 600 2650 0 1 {name=l148 lab=rf4}
-T {RF copy} 540 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 900 2620 0 0 {name=RFR5 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 2590 0 1 {name=l149 lab=rf4}
-C {lab_pin.sym} 900 2650 0 1 {name=l150 lab=rf5}
-T {RF copy} 840 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 2620 0 0 {name=RFR6 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 2590 0 1 {name=l151 lab=rf5}
-C {lab_pin.sym} 1200 2650 0 1 {name=l152 lab=rf6}
-T {RF copy} 1140 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1500 2620 0 0 {name=RFR7 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 2590 0 1 {name=l153 lab=rf6}
-C {lab_pin.sym} 1500 2650 0 1 {name=l154 lab=rf7}
-T {RF copy} 1440 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1800 2620 0 0 {name=RFR8 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2590 0 1 {name=l155 lab=rf7}
-C {lab_pin.sym} 1800 2650 0 1 {name=l156 lab=vcm_if}
-T {RF copy} 1740 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2620 0 0 {name=M13R l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 2590 0 1 {name=l157 lab=vcm_if}
-C {lab_pin.sym} 2080 2620 0 0 {name=l158 lab=nb_ls}
-C {lab_pin.sym} 2120 2650 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 2120 2620 0 1 {name=l160 lab=vss}
-T {1:8 of M13} 2040 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2880 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2850 0 1 {name=l161 lab=d1r}
-C {lab_pin.sym} 0 2910 0 1 {name=l162 lab=vss}
-T {dominant pole of the replica loop} -60 2930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2880 0 0 {name=CV model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 2850 0 1 {name=l163 lab=vcm_if}
-C {lab_pin.sym} 300 2910 0 1 {name=l164 lab=vss}
-T {holds vcm_if quiet} 240 2930 0 0 0.2 0.2 {}
-T {M1 drain control} 0 3230 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3340 0 0 {name=MQ5 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3310 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} -20 3340 0 0 {name=l166 lab=pbias}
-C {lab_pin.sym} 20 3370 0 1 {name=l167 lab=qtail}
-C {lab_pin.sym} 20 3340 0 1 {name=l168 lab=vdd}
-T {tail, about 3 uA: low gm keeps the loop slow} -60 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3340 0 0 {name=MQ1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3310 0 1 {name=l169 lab=qtail}
-C {lab_pin.sym} 280 3340 0 0 {name=l170 lab=div6}
-C {lab_pin.sym} 320 3370 0 1 {name=l171 lab=qa}
-C {lab_pin.sym} 320 3340 0 1 {name=l172 lab=qtail}
-T {8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target vdd/4 from the dac divider} 240 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3340 0 0 {name=MQ2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3310 0 1 {name=l173 lab=qtail}
-C {lab_pin.sym} 580 3340 0 0 {name=l174 lab=d1r}
-C {lab_pin.sym} 620 3370 0 1 {name=l175 lab=vx}
-C {lab_pin.sym} 620 3340 0 1 {name=l176 lab=qtail}
-T {matched to MQ1; senses the replica M1 drain} 540 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3340 0 0 {name=MQ3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3310 0 1 {name=l177 lab=qa}
-C {lab_pin.sym} 880 3340 0 0 {name=l178 lab=qa}
-C {lab_pin.sym} 920 3370 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 920 3340 0 1 {name=l180 lab=vss}
-T {mirror load, L of 2u for matching and output resistance} 840 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3340 0 0 {name=MQ4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3310 0 1 {name=l181 lab=vx}
-C {lab_pin.sym} 1180 3340 0 0 {name=l182 lab=qa}
-C {lab_pin.sym} 1220 3370 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 1220 3340 0 1 {name=l184 lab=vss}
-T {matched to MQ3} 1140 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 3340 0 0 {name=CQ model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 3310 0 1 {name=l185 lab=vx}
-C {lab_pin.sym} 1500 3370 0 1 {name=l186 lab=vss}
-T {about 5 pF dominant pole: settles in 0.3 us with no overshoot, below the servo} 1440 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3340 0 0 {name=MX1 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 3310 0 1 {name=l187 lab=xd}
-C {lab_pin.sym} 1780 3340 0 0 {name=l188 lab=vx}
-C {lab_pin.sym} 1820 3370 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 1820 3340 0 1 {name=l190 lab=vss}
-T {extra level-shift current, about 150 uA at tt; x6 in M13 through the nb_ls diode} 1740 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=MXD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 3310 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 2080 3340 0 0 {name=l192 lab=xd}
-C {lab_pin.sym} 2120 3370 0 1 {name=l193 lab=xd}
-C {lab_pin.sym} 2120 3340 0 1 {name=l194 lab=vdd}
-T {diode of the extra-current mirror} 2040 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MXL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3570 0 1 {name=l195 lab=vdd}
-C {lab_pin.sym} -20 3600 0 0 {name=l196 lab=xd}
-C {lab_pin.sym} 20 3630 0 1 {name=l197 lab=nb_ls}
-C {lab_pin.sym} 20 3600 0 1 {name=l198 lab=vdd}
-T {1:1 into the nb_ls diode} -60 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MX2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3570 0 1 {name=l199 lab=pb_fb}
-C {lab_pin.sym} 280 3600 0 0 {name=l200 lab=vx}
-C {lab_pin.sym} 320 3630 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 320 3600 0 1 {name=l202 lab=vss}
-T {1:8 of MX1 out of the pb_fb diode: x48 in M11 equals the x6 in M13, so M9 keeps its current} 240 3650 0 0 0.2 0.2 {}
-T {common-mode servo} 0 3950 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 4060 0 0 {name=RSP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4030 0 1 {name=l203 lab=ifp}
-C {lab_pin.sym} 0 4090 0 1 {name=l204 lab=ifcm}
-T {20 kohm sense: a load 400 times the 50 ohm source} -60 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 4060 0 0 {name=RSN w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 4030 0 1 {name=l205 lab=ifn}
-C {lab_pin.sym} 300 4090 0 1 {name=l206 lab=ifcm}
-T {matches RSP} 240 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4060 0 0 {name=MO5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 4030 0 1 {name=l207 lab=otail}
-C {lab_pin.sym} 580 4060 0 0 {name=l208 lab=nbias}
-C {lab_pin.sym} 620 4090 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 620 4060 0 1 {name=l210 lab=vss}
-T {tail, about 94 uA for servo loop gain} 540 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4060 0 0 {name=MO1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 4030 0 1 {name=l211 lab=oa}
-C {lab_pin.sym} 880 4060 0 0 {name=l212 lab=ifcm}
-C {lab_pin.sym} 920 4090 0 1 {name=l213 lab=otail}
-C {lab_pin.sym} 920 4060 0 1 {name=l214 lab=vss}
-T {weak inversion, low Vgs for headroom} 840 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4060 0 0 {name=MO2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 4030 0 1 {name=l215 lab=ob}
-C {lab_pin.sym} 1180 4060 0 0 {name=l216 lab=vcm_if}
-C {lab_pin.sym} 1220 4090 0 1 {name=l217 lab=otail}
-C {lab_pin.sym} 1220 4060 0 1 {name=l218 lab=vss}
-T {matched to MO1} 1140 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4060 0 0 {name=MO3 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 4030 0 1 {name=l219 lab=vdd}
-C {lab_pin.sym} 1480 4060 0 0 {name=l220 lab=oa}
-C {lab_pin.sym} 1520 4090 0 1 {name=l221 lab=oa}
-C {lab_pin.sym} 1520 4060 0 1 {name=l222 lab=vdd}
-T {load diode} 1440 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4060 0 0 {name=MO4 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 4030 0 1 {name=l223 lab=vdd}
-C {lab_pin.sym} 1780 4060 0 0 {name=l224 lab=ob}
-C {lab_pin.sym} 1820 4090 0 1 {name=l225 lab=ob}
-C {lab_pin.sym} 1820 4060 0 1 {name=l226 lab=vdd}
-T {load diode} 1740 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4060 0 0 {name=MO6 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 4030 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} 2080 4060 0 0 {name=l228 lab=ob}
-C {lab_pin.sym} 2120 4090 0 1 {name=l229 lab=vlo_cm}
-C {lab_pin.sym} 2120 4060 0 1 {name=l230 lab=vdd}
-T {1:1 source to the output} 2040 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4320 0 0 {name=MO7 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4290 0 1 {name=l231 lab=vdd}
-C {lab_pin.sym} -20 4320 0 0 {name=l232 lab=oa}
-C {lab_pin.sym} 20 4350 0 1 {name=l233 lab=oc2}
-C {lab_pin.sym} 20 4320 0 1 {name=l234 lab=vdd}
-T {1:1 to the output sink} -60 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4320 0 0 {name=MO8 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 4290 0 1 {name=l235 lab=oc1}
-C {lab_pin.sym} 280 4320 0 0 {name=l236 lab=oc1}
-C {lab_pin.sym} 320 4350 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 320 4320 0 1 {name=l238 lab=vss}
-T {sink mirror diode, L of 2u for output resistance} 240 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4320 0 0 {name=MO8C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 4290 0 1 {name=l239 lab=oc2}
-C {lab_pin.sym} 580 4320 0 0 {name=l240 lab=oc2}
-C {lab_pin.sym} 620 4350 0 1 {name=l241 lab=oc1}
-C {lab_pin.sym} 620 4320 0 1 {name=l242 lab=vss}
-T {cascode diode} 540 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4320 0 0 {name=MO9 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 4290 0 1 {name=l243 lab=oc3}
-C {lab_pin.sym} 880 4320 0 0 {name=l244 lab=oc1}
-C {lab_pin.sym} 920 4350 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 920 4320 0 1 {name=l246 lab=vss}
-T {1:1 sink to the output} 840 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4320 0 0 {name=MO9C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 4290 0 1 {name=l247 lab=vlo_cm}
-C {lab_pin.sym} 1180 4320 0 0 {name=l248 lab=oc2}
-C {lab_pin.sym} 1220 4350 0 1 {name=l249 lab=oc3}
-C {lab_pin.sym} 1220 4320 0 1 {name=l250 lab=vss}
-T {cascode, raises the output resistance} 1140 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 4320 0 0 {name=CO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 4290 0 1 {name=l251 lab=vlo_cm}
-C {lab_pin.sym} 1500 4350 0 1 {name=l252 lab=vss}
-T {dominant pole, sets 2 MHz} 1440 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 4320 0 0 {name=RLK w=0.5u l=96u model=rppd body=vss spiceprefix=X b=7 m=1}
-C {lab_pin.sym} 1800 4290 0 1 {name=l253 lab=vlo_cm}
-C {lab_pin.sym} 1800 4350 0 1 {name=l254 lab=vlo_r}
-T {centres vlo_cm on vlo_r} 1740 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 4320 0 0 {name=RCP w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 4290 0 1 {name=l255 lab=vlo_cm}
-C {lab_pin.sym} 2100 4350 0 1 {name=l256 lab=vlo_p}
-T {R_cal, 15k} 2040 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4580 0 0 {name=RCN w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4550 0 1 {name=l257 lab=vlo_cm}
-C {lab_pin.sym} 0 4610 0 1 {name=l258 lab=vlo_n}
-T {R_cal, 15k} -60 4630 0 0 0.2 0.2 {}
-T {calibration} 0 4930 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5040 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5010 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} -20 5040 0 0 {name=l260 lab=cal_dir}
-C {lab_pin.sym} 20 5070 0 1 {name=l261 lab=cal_dir_b}
-C {lab_pin.sym} 20 5040 0 1 {name=l262 lab=vdd}
-T {small inverter: drives one 4u gate, static} -60 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5040 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 5010 0 1 {name=l263 lab=cal_dir_b}
-C {lab_pin.sym} 280 5040 0 0 {name=l264 lab=cal_dir}
-C {lab_pin.sym} 320 5070 0 1 {name=l265 lab=vss}
-C {lab_pin.sym} 320 5040 0 1 {name=l266 lab=vss}
-T {half the PMOS width for the mobility ratio} 240 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 5040 0 0 {name=MJP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 5010 0 1 {name=l267 lab=vdd}
-C {lab_pin.sym} 580 5040 0 0 {name=l268 lab=cal_en}
-C {lab_pin.sym} 620 5070 0 1 {name=l269 lab=cal_en_b}
-C {lab_pin.sym} 620 5040 0 1 {name=l270 lab=vdd}
-T {small inverter: drives one 4u gate, static} 540 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 5040 0 0 {name=MJN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 5010 0 1 {name=l271 lab=cal_en_b}
-C {lab_pin.sym} 880 5040 0 0 {name=l272 lab=cal_en}
-C {lab_pin.sym} 920 5070 0 1 {name=l273 lab=vss}
-C {lab_pin.sym} 920 5040 0 1 {name=l274 lab=vss}
-T {half the PMOS width for the mobility ratio} 840 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5040 0 0 {name=MK l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 5010 0 1 {name=l275 lab=ck1}
-C {lab_pin.sym} 1180 5040 0 0 {name=l276 lab=nbias}
-C {lab_pin.sym} 1220 5070 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 1220 5040 0 1 {name=l278 lab=vss}
-T {30 uA, 0.45 V across R_cal} 1140 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5040 0 0 {name=MKE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 5010 0 1 {name=l279 lab=ck2}
-C {lab_pin.sym} 1480 5040 0 0 {name=l280 lab=cal_en}
-C {lab_pin.sym} 1520 5070 0 1 {name=l281 lab=ck1}
-C {lab_pin.sym} 1520 5040 0 1 {name=l282 lab=vss}
-T {enable switch, short L leaks least here} 1440 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 5040 0 0 {name=MKN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 5010 0 1 {name=l283 lab=vlo_n}
-C {lab_pin.sym} 1780 5040 0 0 {name=l284 lab=cal_dir}
-C {lab_pin.sym} 1820 5070 0 1 {name=l285 lab=ck2}
-C {lab_pin.sym} 1820 5040 0 1 {name=l286 lab=vss}
-T {steers to vlo_n} 1740 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 5040 0 0 {name=MKP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 5010 0 1 {name=l287 lab=vlo_p}
-C {lab_pin.sym} 2080 5040 0 0 {name=l288 lab=cal_dir_b}
-C {lab_pin.sym} 2120 5070 0 1 {name=l289 lab=ck2}
-C {lab_pin.sym} 2120 5040 0 1 {name=l290 lab=vss}
-T {steers to vlo_p} 2040 5090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MC l=1u w=11.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5270 0 1 {name=l291 lab=vdd}
-C {lab_pin.sym} -20 5300 0 0 {name=l292 lab=pbias}
-C {lab_pin.sym} 20 5330 0 1 {name=l293 lab=cc1}
-C {lab_pin.sym} 20 5300 0 1 {name=l294 lab=vdd}
-T {returns the sink current to vlo_cm} -60 5350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5300 0 0 {name=MCE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 5270 0 1 {name=l295 lab=cc1}
-C {lab_pin.sym} 280 5300 0 0 {name=l296 lab=cal_en_b}
-C {lab_pin.sym} 320 5330 0 1 {name=l297 lab=vlo_cm}
-C {lab_pin.sym} 320 5300 0 1 {name=l298 lab=vdd}
-T {enable switch} 240 5350 0 0 0.2 0.2 {}
+T {copy of the four-unit steering switch, on: MND's drain sits as far below ydac as a unit's below d1} 840 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MND l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1870 0 1 {name=l113 lab=xdac}
+C {lab_pin.sym} 1180 1900 0 0 {name=l114 lab=nb_dac}
+C {lab_pin.sym} 1220 1930 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1220 1900 0 1 {name=l116 lab=vss}
+T {four dac units, 4 x 15 uA; its gate is set by MT1 to MT5, not by a diode} 1140 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=MT5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1870 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1480 1900 0 0 {name=l118 lab=pbias}
+C {lab_pin.sym} 1520 1930 0 1 {name=l119 lab=ttail}
+C {lab_pin.sym} 1520 1900 0 1 {name=l120 lab=vdd}
+T {amplifier tail, about 10 uA, as the dac loop} 1440 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MT1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1870 0 1 {name=l121 lab=ttail}
+C {lab_pin.sym} 1780 1900 0 0 {name=l122 lab=ydac}
+C {lab_pin.sym} 1820 1930 0 1 {name=l123 lab=tout_b}
+C {lab_pin.sym} 1820 1900 0 1 {name=l124 lab=ttail}
+T {input pair as MQ1, weak inversion at a 0.3 V input; senses ydac} 1740 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1900 0 0 {name=MT2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1870 0 1 {name=l125 lab=ttail}
+C {lab_pin.sym} 2080 1900 0 0 {name=l126 lab=div6}
+C {lab_pin.sym} 2120 1930 0 1 {name=l127 lab=nb_dac}
+C {lab_pin.sym} 2120 1900 0 1 {name=l128 lab=ttail}
+T {matched to MT1; holds ydac at vdd/4, the d1 level, so the units and MND see one drain voltage} 2040 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MT3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l129 lab=tout_b}
+C {lab_pin.sym} -20 2160 0 0 {name=l130 lab=tout_b}
+C {lab_pin.sym} 20 2190 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 20 2160 0 1 {name=l132 lab=vss}
+T {mirror load, as MA3} -60 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2160 0 0 {name=MT4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2130 0 1 {name=l133 lab=nb_dac}
+C {lab_pin.sym} 280 2160 0 0 {name=l134 lab=tout_b}
+C {lab_pin.sym} 320 2190 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 320 2160 0 1 {name=l136 lab=vss}
+T {matched to MT3} 240 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2160 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2130 0 1 {name=l137 lab=ydac}
+C {lab_pin.sym} 600 2190 0 1 {name=l138 lab=nb_dac}
+T {Miller capacitor across MND, about 0.6 pF: the loop crosses 0 dB at 65 to 82 MHz with 76 to 82 deg of margin over the corners} 540 2210 0 0 0.2 0.2 {}
+T {quad share} 0 2510 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MU5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2590 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} -20 2620 0 0 {name=l140 lab=pbias}
+C {lab_pin.sym} 20 2650 0 1 {name=l141 lab=utail}
+C {lab_pin.sym} 20 2620 0 1 {name=l142 lab=vdd}
+T {amplifier tail, about 10 uA, as the dac loop} -60 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2620 0 0 {name=MU1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2590 0 1 {name=l143 lab=utail}
+C {lab_pin.sym} 280 2620 0 0 {name=l144 lab=vdac}
+C {lab_pin.sym} 320 2650 0 1 {name=l145 lab=uout_b}
+C {lab_pin.sym} 320 2620 0 1 {name=l146 lab=utail}
+T {input pair at vdd/8, as the dac loop} 240 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2620 0 0 {name=MU2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2590 0 1 {name=l147 lab=utail}
+C {lab_pin.sym} 580 2620 0 0 {name=l148 lab=vrq}
+C {lab_pin.sym} 620 2650 0 1 {name=l149 lab=ngq}
+C {lab_pin.sym} 620 2620 0 1 {name=l150 lab=utail}
+T {matched to MU1} 540 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2620 0 0 {name=MU3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2590 0 1 {name=l151 lab=uout_b}
+C {lab_pin.sym} 880 2620 0 0 {name=l152 lab=uout_b}
+C {lab_pin.sym} 920 2650 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 920 2620 0 1 {name=l154 lab=vss}
+T {mirror load, as MA3} 840 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2620 0 0 {name=MU4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2590 0 1 {name=l155 lab=ngq}
+C {lab_pin.sym} 1180 2620 0 0 {name=l156 lab=uout_b}
+C {lab_pin.sym} 1220 2650 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 1220 2620 0 1 {name=l158 lab=vss}
+T {matched to MU3} 1140 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2620 0 0 {name=CU model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2590 0 1 {name=l159 lab=ngq}
+C {lab_pin.sym} 1500 2650 0 1 {name=l160 lab=vss}
+T {dominant pole of the loop, as CA} 1440 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2620 0 0 {name=MNQ l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2590 0 1 {name=l161 lab=pq}
+C {lab_pin.sym} 1780 2620 0 0 {name=l162 lab=ngq}
+C {lab_pin.sym} 1820 2650 0 1 {name=l163 lab=vrq}
+C {lab_pin.sym} 1820 2620 0 1 {name=l164 lab=vss}
+T {forces vdd/8 across RQ} 1740 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2100 2620 0 0 {name=RQ w=1u l=160u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2590 0 1 {name=l165 lab=vrq}
+C {lab_pin.sym} 2100 2650 0 1 {name=l166 lab=vss}
+T {rsil alone, 1.1 kohm: 125 uA that follows vdd/R like the signal current, so the quad keeps its share of it at every corner} 2040 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPQ l=0.3u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} -20 2880 0 0 {name=l168 lab=pq}
+C {lab_pin.sym} 20 2910 0 1 {name=l169 lab=pq}
+C {lab_pin.sym} 20 2880 0 1 {name=l170 lab=vdd}
+T {diode of the quad share, the density of MPS} -60 2930 0 0 0.2 0.2 {}
+T {1:8 replica of one mixer half} 0 3230 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3340 0 0 {name=M1R l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3310 0 1 {name=l171 lab=d1r}
+C {lab_pin.sym} -20 3340 0 0 {name=l172 lab=vcm_if}
+C {lab_pin.sym} 20 3370 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 20 3340 0 1 {name=l174 lab=vss}
+T {1:8 of M1} -60 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3340 0 0 {name=M7R l=0.3u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3310 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 280 3340 0 0 {name=l176 lab=pb_inj}
+C {lab_pin.sym} 320 3370 0 1 {name=l177 lab=d1r}
+C {lab_pin.sym} 320 3340 0 1 {name=l178 lab=vdd}
+T {1:8 of M7} 240 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3340 0 0 {name=MDR l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3310 0 1 {name=l179 lab=d1r}
+C {lab_pin.sym} 580 3340 0 0 {name=l180 lab=nb_dac}
+C {lab_pin.sym} 620 3370 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 620 3340 0 1 {name=l182 lab=vss}
+T {two dac units, 31/16 of the mid code} 540 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3340 0 0 {name=M3R l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3310 0 1 {name=l183 lab=vlo_r}
+C {lab_pin.sym} 880 3340 0 0 {name=l184 lab=vlo_r}
+C {lab_pin.sym} 920 3370 0 1 {name=l185 lab=d1r}
+C {lab_pin.sym} 920 3340 0 1 {name=l186 lab=vss}
+T {1:4 of one switch, diode} 840 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3340 0 0 {name=MPS l=0.3u w=89.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3310 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1180 3340 0 0 {name=l188 lab=pq}
+C {lab_pin.sym} 1220 3370 0 1 {name=l189 lab=vlo_r}
+C {lab_pin.sym} 1220 3340 0 1 {name=l190 lab=vdd}
+T {250 uA, twice MPQ: sets the quad at 8 x 250 uA through the replica; wide, so it stays saturated with 0.15 V across it at ss_cold} 1140 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3340 0 0 {name=M9R l=0.13u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3310 0 1 {name=l191 lab=fsr}
+C {lab_pin.sym} 1480 3340 0 0 {name=l192 lab=d1r}
+C {lab_pin.sym} 1520 3370 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 1520 3340 0 1 {name=l194 lab=fsr}
+T {1:8 of M9} 1440 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3340 0 0 {name=M11R l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3310 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1780 3340 0 0 {name=l196 lab=pb_fb}
+C {lab_pin.sym} 1820 3370 0 1 {name=l197 lab=fsr}
+C {lab_pin.sym} 1820 3340 0 1 {name=l198 lab=vdd}
+T {1:8 of M11} 1740 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2100 3340 0 0 {name=RFR1 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 3310 0 1 {name=l199 lab=fsr}
+C {lab_pin.sym} 2100 3370 0 1 {name=l200 lab=rf1}
+T {8 x RF in series} 2040 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 3600 0 0 {name=RFR2 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3570 0 1 {name=l201 lab=rf1}
+C {lab_pin.sym} 0 3630 0 1 {name=l202 lab=rf2}
+T {RF copy} -60 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 3600 0 0 {name=RFR3 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3570 0 1 {name=l203 lab=rf2}
+C {lab_pin.sym} 300 3630 0 1 {name=l204 lab=rf3}
+T {RF copy} 240 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 3600 0 0 {name=RFR4 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 3570 0 1 {name=l205 lab=rf3}
+C {lab_pin.sym} 600 3630 0 1 {name=l206 lab=rf4}
+T {RF copy} 540 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 3600 0 0 {name=RFR5 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 3570 0 1 {name=l207 lab=rf4}
+C {lab_pin.sym} 900 3630 0 1 {name=l208 lab=rf5}
+T {RF copy} 840 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 3600 0 0 {name=RFR6 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3570 0 1 {name=l209 lab=rf5}
+C {lab_pin.sym} 1200 3630 0 1 {name=l210 lab=rf6}
+T {RF copy} 1140 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1500 3600 0 0 {name=RFR7 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 3570 0 1 {name=l211 lab=rf6}
+C {lab_pin.sym} 1500 3630 0 1 {name=l212 lab=rf7}
+T {RF copy} 1440 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1800 3600 0 0 {name=RFR8 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 3570 0 1 {name=l213 lab=rf7}
+C {lab_pin.sym} 1800 3630 0 1 {name=l214 lab=vcm_if}
+T {RF copy} 1740 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=M13R l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3570 0 1 {name=l215 lab=vcm_if}
+C {lab_pin.sym} 2080 3600 0 0 {name=l216 lab=nb_ls}
+C {lab_pin.sym} 2120 3630 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 2120 3600 0 1 {name=l218 lab=vss}
+T {1:8 of M13} 2040 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3860 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3830 0 1 {name=l219 lab=d1r}
+C {lab_pin.sym} 0 3890 0 1 {name=l220 lab=vss}
+T {dominant pole of the replica loop} -60 3910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3860 0 0 {name=CV model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 3830 0 1 {name=l221 lab=vcm_if}
+C {lab_pin.sym} 300 3890 0 1 {name=l222 lab=vss}
+T {holds vcm_if quiet} 240 3910 0 0 0.2 0.2 {}
+T {M1 drain control} 0 4210 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4320 0 0 {name=MQ5 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4290 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} -20 4320 0 0 {name=l224 lab=pbias}
+C {lab_pin.sym} 20 4350 0 1 {name=l225 lab=qtail}
+C {lab_pin.sym} 20 4320 0 1 {name=l226 lab=vdd}
+T {tail, about 3 uA: low gm keeps the loop slow} -60 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4320 0 0 {name=MQ1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4290 0 1 {name=l227 lab=qtail}
+C {lab_pin.sym} 280 4320 0 0 {name=l228 lab=div6}
+C {lab_pin.sym} 320 4350 0 1 {name=l229 lab=qa}
+C {lab_pin.sym} 320 4320 0 1 {name=l230 lab=qtail}
+T {8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target vdd/4 from the dac divider} 240 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4320 0 0 {name=MQ2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4290 0 1 {name=l231 lab=qtail}
+C {lab_pin.sym} 580 4320 0 0 {name=l232 lab=d1r}
+C {lab_pin.sym} 620 4350 0 1 {name=l233 lab=vx}
+C {lab_pin.sym} 620 4320 0 1 {name=l234 lab=qtail}
+T {matched to MQ1; senses the replica M1 drain} 540 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4320 0 0 {name=MQ3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4290 0 1 {name=l235 lab=qa}
+C {lab_pin.sym} 880 4320 0 0 {name=l236 lab=qa}
+C {lab_pin.sym} 920 4350 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 920 4320 0 1 {name=l238 lab=vss}
+T {mirror load, L of 2u for matching and output resistance} 840 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4320 0 0 {name=MQ4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4290 0 1 {name=l239 lab=vx}
+C {lab_pin.sym} 1180 4320 0 0 {name=l240 lab=qa}
+C {lab_pin.sym} 1220 4350 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 1220 4320 0 1 {name=l242 lab=vss}
+T {matched to MQ3} 1140 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 4320 0 0 {name=CQ model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 4290 0 1 {name=l243 lab=vx}
+C {lab_pin.sym} 1500 4350 0 1 {name=l244 lab=vss}
+T {about 5 pF dominant pole: settles in 0.3 us with no overshoot, below the servo} 1440 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4320 0 0 {name=MX1 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 4290 0 1 {name=l245 lab=xd}
+C {lab_pin.sym} 1780 4320 0 0 {name=l246 lab=vx}
+C {lab_pin.sym} 1820 4350 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 1820 4320 0 1 {name=l248 lab=vss}
+T {extra level-shift current, about 150 uA at tt; x6 in M13 through the nb_ls diode} 1740 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4320 0 0 {name=MXD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 4290 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 2080 4320 0 0 {name=l250 lab=xd}
+C {lab_pin.sym} 2120 4350 0 1 {name=l251 lab=xd}
+C {lab_pin.sym} 2120 4320 0 1 {name=l252 lab=vdd}
+T {diode of the extra-current mirror} 2040 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4580 0 0 {name=MXL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4550 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} -20 4580 0 0 {name=l254 lab=xd}
+C {lab_pin.sym} 20 4610 0 1 {name=l255 lab=nb_ls}
+C {lab_pin.sym} 20 4580 0 1 {name=l256 lab=vdd}
+T {1:1 into the nb_ls diode} -60 4630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4580 0 0 {name=MX2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4550 0 1 {name=l257 lab=pb_fb}
+C {lab_pin.sym} 280 4580 0 0 {name=l258 lab=vx}
+C {lab_pin.sym} 320 4610 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 320 4580 0 1 {name=l260 lab=vss}
+T {1:8 of MX1 out of the pb_fb diode: x48 in M11 equals the x6 in M13, so M9 keeps its current} 240 4630 0 0 0.2 0.2 {}
+T {common-mode servo} 0 4930 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 5040 0 0 {name=RSP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5010 0 1 {name=l261 lab=ifp}
+C {lab_pin.sym} 0 5070 0 1 {name=l262 lab=ifcm}
+T {20 kohm sense: a load 400 times the 50 ohm source} -60 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 5040 0 0 {name=RSN w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 5010 0 1 {name=l263 lab=ifn}
+C {lab_pin.sym} 300 5070 0 1 {name=l264 lab=ifcm}
+T {matches RSP} 240 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 5040 0 0 {name=MO5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 5010 0 1 {name=l265 lab=otail}
+C {lab_pin.sym} 580 5040 0 0 {name=l266 lab=nbias}
+C {lab_pin.sym} 620 5070 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 620 5040 0 1 {name=l268 lab=vss}
+T {tail, about 94 uA for servo loop gain} 540 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 5040 0 0 {name=MO1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 5010 0 1 {name=l269 lab=oa}
+C {lab_pin.sym} 880 5040 0 0 {name=l270 lab=ifcm}
+C {lab_pin.sym} 920 5070 0 1 {name=l271 lab=otail}
+C {lab_pin.sym} 920 5040 0 1 {name=l272 lab=vss}
+T {weak inversion, low Vgs for headroom} 840 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5040 0 0 {name=MO2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5010 0 1 {name=l273 lab=ob}
+C {lab_pin.sym} 1180 5040 0 0 {name=l274 lab=vcm_if}
+C {lab_pin.sym} 1220 5070 0 1 {name=l275 lab=otail}
+C {lab_pin.sym} 1220 5040 0 1 {name=l276 lab=vss}
+T {matched to MO1} 1140 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5040 0 0 {name=MO3 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 5010 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 1480 5040 0 0 {name=l278 lab=oa}
+C {lab_pin.sym} 1520 5070 0 1 {name=l279 lab=oa}
+C {lab_pin.sym} 1520 5040 0 1 {name=l280 lab=vdd}
+T {load diode} 1440 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 5040 0 0 {name=MO4 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 5010 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 1780 5040 0 0 {name=l282 lab=ob}
+C {lab_pin.sym} 1820 5070 0 1 {name=l283 lab=ob}
+C {lab_pin.sym} 1820 5040 0 1 {name=l284 lab=vdd}
+T {load diode} 1740 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5040 0 0 {name=MO6 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 5010 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 2080 5040 0 0 {name=l286 lab=ob}
+C {lab_pin.sym} 2120 5070 0 1 {name=l287 lab=vlo_cm}
+C {lab_pin.sym} 2120 5040 0 1 {name=l288 lab=vdd}
+T {1:1 source to the output} 2040 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MO7 l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5270 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} -20 5300 0 0 {name=l290 lab=oa}
+C {lab_pin.sym} 20 5330 0 1 {name=l291 lab=oc2}
+C {lab_pin.sym} 20 5300 0 1 {name=l292 lab=vdd}
+T {1:1 to the output sink} -60 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5300 0 0 {name=MO8 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 5270 0 1 {name=l293 lab=oc1}
+C {lab_pin.sym} 280 5300 0 0 {name=l294 lab=oc1}
+C {lab_pin.sym} 320 5330 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 320 5300 0 1 {name=l296 lab=vss}
+T {sink mirror diode, L of 2u for output resistance} 240 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 5300 0 0 {name=MO8C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 5270 0 1 {name=l297 lab=oc2}
+C {lab_pin.sym} 580 5300 0 0 {name=l298 lab=oc2}
+C {lab_pin.sym} 620 5330 0 1 {name=l299 lab=oc1}
+C {lab_pin.sym} 620 5300 0 1 {name=l300 lab=vss}
+T {cascode diode} 540 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 5300 0 0 {name=MO9 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 5270 0 1 {name=l301 lab=oc3}
+C {lab_pin.sym} 880 5300 0 0 {name=l302 lab=oc1}
+C {lab_pin.sym} 920 5330 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 920 5300 0 1 {name=l304 lab=vss}
+T {1:1 sink to the output} 840 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5300 0 0 {name=MO9C l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5270 0 1 {name=l305 lab=vlo_cm}
+C {lab_pin.sym} 1180 5300 0 0 {name=l306 lab=oc2}
+C {lab_pin.sym} 1220 5330 0 1 {name=l307 lab=oc3}
+C {lab_pin.sym} 1220 5300 0 1 {name=l308 lab=vss}
+T {cascode, raises the output resistance} 1140 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 5300 0 0 {name=CO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 5270 0 1 {name=l309 lab=vlo_cm}
+C {lab_pin.sym} 1500 5330 0 1 {name=l310 lab=vss}
+T {dominant pole, sets 2 MHz} 1440 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 5300 0 0 {name=RLK w=0.5u l=96u model=rppd body=vss spiceprefix=X b=7 m=1}
+C {lab_pin.sym} 1800 5270 0 1 {name=l311 lab=vlo_cm}
+C {lab_pin.sym} 1800 5330 0 1 {name=l312 lab=vlo_r}
+T {centres vlo_cm on vlo_r} 1740 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 5300 0 0 {name=RCP w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 5270 0 1 {name=l313 lab=vlo_cm}
+C {lab_pin.sym} 2100 5330 0 1 {name=l314 lab=vlo_p}
+T {R_cal, 15k} 2040 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5560 0 0 {name=RCN w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5530 0 1 {name=l315 lab=vlo_cm}
+C {lab_pin.sym} 0 5590 0 1 {name=l316 lab=vlo_n}
+T {R_cal, 15k} -60 5610 0 0 0.2 0.2 {}
+T {calibration} 0 5910 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6020 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5990 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} -20 6020 0 0 {name=l318 lab=cal_dir}
+C {lab_pin.sym} 20 6050 0 1 {name=l319 lab=cal_dir_b}
+C {lab_pin.sym} 20 6020 0 1 {name=l320 lab=vdd}
+T {small inverter: drives one 4u gate, static} -60 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6020 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 5990 0 1 {name=l321 lab=cal_dir_b}
+C {lab_pin.sym} 280 6020 0 0 {name=l322 lab=cal_dir}
+C {lab_pin.sym} 320 6050 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 320 6020 0 1 {name=l324 lab=vss}
+T {half the PMOS width for the mobility ratio} 240 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 6020 0 0 {name=MJP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 5990 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 580 6020 0 0 {name=l326 lab=cal_en}
+C {lab_pin.sym} 620 6050 0 1 {name=l327 lab=cal_en_b}
+C {lab_pin.sym} 620 6020 0 1 {name=l328 lab=vdd}
+T {small inverter: drives one 4u gate, static} 540 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 6020 0 0 {name=MJN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 5990 0 1 {name=l329 lab=cal_en_b}
+C {lab_pin.sym} 880 6020 0 0 {name=l330 lab=cal_en}
+C {lab_pin.sym} 920 6050 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 920 6020 0 1 {name=l332 lab=vss}
+T {half the PMOS width for the mobility ratio} 840 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 6020 0 0 {name=MK l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5990 0 1 {name=l333 lab=ck1}
+C {lab_pin.sym} 1180 6020 0 0 {name=l334 lab=nbias}
+C {lab_pin.sym} 1220 6050 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 1220 6020 0 1 {name=l336 lab=vss}
+T {30 uA, 0.45 V across R_cal} 1140 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 6020 0 0 {name=MKE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 5990 0 1 {name=l337 lab=ck2}
+C {lab_pin.sym} 1480 6020 0 0 {name=l338 lab=cal_en}
+C {lab_pin.sym} 1520 6050 0 1 {name=l339 lab=ck1}
+C {lab_pin.sym} 1520 6020 0 1 {name=l340 lab=vss}
+T {enable switch, short L leaks least here} 1440 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 6020 0 0 {name=MKN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 5990 0 1 {name=l341 lab=vlo_n}
+C {lab_pin.sym} 1780 6020 0 0 {name=l342 lab=cal_dir}
+C {lab_pin.sym} 1820 6050 0 1 {name=l343 lab=ck2}
+C {lab_pin.sym} 1820 6020 0 1 {name=l344 lab=vss}
+T {steers to vlo_n} 1740 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 6020 0 0 {name=MKP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 5990 0 1 {name=l345 lab=vlo_p}
+C {lab_pin.sym} 2080 6020 0 0 {name=l346 lab=cal_dir_b}
+C {lab_pin.sym} 2120 6050 0 1 {name=l347 lab=ck2}
+C {lab_pin.sym} 2120 6020 0 1 {name=l348 lab=vss}
+T {steers to vlo_p} 2040 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6280 0 0 {name=MC l=1u w=11.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6250 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} -20 6280 0 0 {name=l350 lab=pbias}
+C {lab_pin.sym} 20 6310 0 1 {name=l351 lab=cc1}
+C {lab_pin.sym} 20 6280 0 1 {name=l352 lab=vdd}
+T {returns the sink current to vlo_cm} -60 6330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 6280 0 0 {name=MCE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 6250 0 1 {name=l353 lab=cc1}
+C {lab_pin.sym} 280 6280 0 0 {name=l354 lab=cal_en_b}
+C {lab_pin.sym} 320 6310 0 1 {name=l355 lab=vlo_cm}
+C {lab_pin.sym} 320 6280 0 1 {name=l356 lab=vdd}
+T {enable switch} 240 6330 0 0 0.2 0.2 {}

@@ -33,13 +33,13 @@ T {matches M1} 640 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M9 l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=fsp}
-C {lab_pin.sym} 180 0 0 0 {name=l10 lab=fgp}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=fgip}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=fsp}
 T {follower, own n-well on its source; 1.1 mA in moderate inversion keeps |Vgs| near 0.5 V and 1/gm near 60 ohm} 240 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M10 l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=fsn}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=fgn}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=fgin}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=fsn}
 T {matches M9} 640 -10 0 0 0.2 0.2 {}
@@ -77,27 +77,12 @@ C {lab_pin.sym} 1420 170 0 0 {name=l33 lab=ifn}
 C {lab_pin.sym} 1380 200 0 0 {name=l34 lab=nb_ls}
 C {lab_pin.sym} 1420 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l36 lab=vss}
-T {matches M13} 1440 190 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 1800 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -150 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 -180 0 0 {name=l37 lab=d1p}
-C {lab_pin.sym} 1800 -120 0 0 {name=l38 lab=vss}
-T {d1 strap from M1 to the quad and follower gate, about 100 um of Metal3} 1820 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -150 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 -180 0 0 {name=l39 lab=d1n}
-C {lab_pin.sym} 2000 -120 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 50 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1800 20 0 0 {name=l41 lab=fsp}
-C {lab_pin.sym} 1800 80 0 0 {name=l42 lab=vss}
-T {follower source to RF} 1820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 50 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2000 20 0 0 {name=l43 lab=fsn}
-C {lab_pin.sym} 2000 80 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1800 220 0 0 {name=l45 lab=ifp}
-C {lab_pin.sym} 1800 280 0 0 {name=l46 lab=vss}
-T {IF pin route from the pad} 1820 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 220 0 0 {name=l47 lab=ifn}
-C {lab_pin.sym} 2000 280 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/rsil.sym} 1000 -400 0 0 {name=RG1 w=1e-6 l=21e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -430 0 0 {name=l37 lab=fgp}
+C {lab_pin.sym} 1000 -370 0 0 {name=l38 lab=fgip}
+T {gate stop, about 150 ohm: with the follower gate it makes a pole near 2.7 GHz, so the gate draws less of the d1 ripple at twice the LO} 1020 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 -400 0 0 {name=RG2 w=1e-6 l=21e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -430 0 0 {name=l39 lab=fgn}
+C {lab_pin.sym} 1400 -370 0 0 {name=l40 lab=fgin}
+T {matches RG1} 1420 -410 0 0 0.2 0.2 {}

@@ -22,11 +22,3 @@ C {lab_pin.sym} 580 0 0 0 {name=l6 lab=pb_inj}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=d1n}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vdd}
 T {matches M7} 640 -10 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l9 lab=d1p}
-C {lab_pin.sym} 1000 30 0 0 {name=l10 lab=vdd}
-T {drain strap to d1, estimated} 1020 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l11 lab=d1n}
-C {lab_pin.sym} 1200 30 0 0 {name=l12 lab=vdd}

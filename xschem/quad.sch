@@ -47,19 +47,3 @@ C {sg13g2_pr/rsil.sym} 500 0 0 0 {name=RL2 w=4e-6 l=85e-6 model=rsil body=vss sp
 C {lab_pin.sym} 500 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 500 30 0 0 {name=l20 lab=outn}
 T {matches RL1} 520 -10 0 0 0.2 0.2 {}
-
-T {estimated wire loads} 1500 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=outp}
-C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=vss}
-T {cross-coupled drain straps and load} 1520 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=l23 lab=outn}
-C {lab_pin.sym} 1700 30 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l25 lab=lgp}
-C {lab_pin.sym} 1900 30 0 0 {name=l26 lab=vss}
-T {gate straps across the common centroid} 1920 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l27 lab=lgn}
-C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=vss}

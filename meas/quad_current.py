@@ -1,0 +1,82 @@
+"""Branch currents of the core at -16 dBm IF, and the least current of each quad half over the cycle."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import carrier, ngspice, probes, raw, spectrum
+from .errors import MeasurementError
+from .post import WINDOW, run_folder, show
+
+LEVEL_DBM = -16
+CM_SETTLED_MV = 2.0
+
+
+def branches():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasurementError("SIGNOFF_NETLIST must be set: run this as a signoff command bench")
+    devices = probes.netlist_devices(netlist, carrier.ROOT / "spice" / "core.spice")
+    return {"quad_p": probes.quad_side(devices, "p"), "quad_n": probes.quad_side(devices, "n"),
+            "m1": probes.m1_side(devices, "p"), "m2": probes.m1_side(devices, "n")}
+
+
+def deck(saved):
+    emf = 44.7e-3 * 10 ** ((LEVEL_DBM + 20) / 20)
+    lines = [carrier.head(), ".control", "set num_threads=1", "set filetype=binary",
+             "alterparam f_lo=6.5g", f"alterparam if_emf={emf:.6g}",
+             "op",
+             "let cm_off = (v(ifp) + v(ifn)) / 2", "echo cm_off = $&cm_off", 'set cm_off = "$&cm_off"',
+             "let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"',
+             "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free", "destroy",
+             carrier.SETTLE,
+             "alterparam vlo_start=$vlo_try", "reset",
+             "save time v(ifp) v(ifn) v(xdut.d1p) " + " ".join(saved),
+             "tran 2p 8n 0 2p", "write quad_current.raw", "destroy"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def main():
+    folder = run_folder()
+    groups = branches()
+    saved = sorted({term[1:] for terms in groups.values() for term in terms})
+    log = ngspice.run(folder, "quad_current", deck(saved))
+    cm_off = carrier.value(log, "cm_off")
+
+    plot = raw.read(folder / "quad_current.raw").plot("transient")
+    time = np.asarray(plot["time"], dtype=float)
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    span = time[inside][-1] - time[inside][0]
+
+    def mean(values):
+        return float(np.trapezoid(values[inside], time[inside]) / span)
+
+    shift_mv = 1e3 * (mean((plot["v(ifp)"] + plot["v(ifn)"]) / 2) - cm_off)
+    show("if_cm_shift_mv", shift_mv)
+    if abs(shift_mv) > CM_SETTLED_MV:
+        raise MeasurementError(f"the IF common mode moved {shift_mv:.2f} mV, so the servo had not settled")
+
+    currents = {name: carrier.summed(plot, terms) for name, terms in groups.items()}
+    for name, values in currents.items():
+        show(f"{name}_mean_ma", 1e3 * mean(values))
+    least = {side: float(np.min(currents[f"quad_{side}"][inside])) for side in ("p", "n")}
+    for side, value in least.items():
+        show(f"quad_{side}_least_ma", 1e3 * value)
+    show("quad_least_ma", 1e3 * min(least.values()))
+
+    # the tail's share at twice the LO, which charges the capacitance on d1
+    twice_lo = 2 * 6.5e9
+    ripple = abs(spectrum.tones(time, plot["v(xdut.d1p)"], [twice_lo], *WINDOW)[0])
+    tail = abs(spectrum.tones(time, currents["quad_p"], [twice_lo], *WINDOW)[0])
+    show("d1_ripple_2lo_mv", 1e3 * ripple)
+    show("quad_2lo_ma", 1e3 * tail)
+    show("d1_capacitance_ff", 1e15 * tail / (2 * np.pi * twice_lo * ripple))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"quad_current: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -21,13 +21,13 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 
 | Block | Source | Contents |
 |---|---|---|
-| gm_stage | xschem/gm_stage.sch | M1/M2, followers M9/M10 in their own n-wells, their sources M11/M12, RF, level-shift sinks M13/M14 |
+| gm_stage | xschem/gm_stage.sch | M1/M2, followers M9/M10 in their own n-wells with 150 ohm gate stops RG, their sources M11/M12, RF, level-shift sinks M13/M14 |
 | injection | xschem/injection.sch | M7/M8, 1.5 mA a side into the M1 drains |
 | quad | xschem/quad.sch | switches M3-M6, rsil loads |
-| bias | xschem/bias.sch (written by xschem/bias.py) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, control that holds the replica M1 drain at vdd/4 through the level shift, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil and rppd |
+| bias | xschem/bias.sch (written by xschem/bias.py) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, quad share of vdd/8 across rsil, control that holds the replica M1 drain at vdd/4 through the level shift, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil and rppd, mirrored by a device whose drain an amplifier holds at the d1 level |
 | trim_dac | xschem/trim_dac.sch (written by xschem/trim_dac.py) | 5-bit offset-binary current DAC steered to d1p or d1n |
 | ac_coupling | xschem/ac_coupling.sch (written by xschem/ac_coupling.py) | MIM coupling of LO and RF, LO gate bias and its bypass |
-| core | spice/core.spice | gm_stage, injection and quad |
+| core | spice/core.spice, drawn by layout/core.tcl | gm_stage, injection and quad, the drawn and extracted part |
 | mixer | spice/mixer.spice | core, bias, trim_dac, ac_coupling |
 
 ## Pins of `mixer`
@@ -44,39 +44,68 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 
 ## Results
 
-Every figure below is from the schematic netlist (no layout has been drawn, so none is from an
-extracted netlist, and no model exists yet), taken from one whole run of
-`signoff run signoff/mixer.toml` over the three corners of the limits file: tt (1.2 V, 27 C),
-ss_cold (1.14 V, -20 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). The
-worst figure of each row is given with the corner where it fell. Rows marked own are the project's
-own; the open rows are listed in signoff/pending with their reasons.
+Every figure below is from one whole run of `signoff run signoff/mixer.toml` on the circuit as
+committed, over the three corners of the limits file: tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C,
+worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). Each row simulates the core
+(gm_stage, injection, quad) as extracted from its layout, wiring capacitance included, with bias,
+trim_dac and ac_coupling from their schematic netlists; no figure is from the model, which is not
+built yet. The worst figure of each row is given with the corner where it fell. Rows marked own are
+the project's own; the open rows are listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| if_s11 | at most -10 dB | -15.86 dB | ss_cold | met (schematic; the limit is for the extracted core) |
-| usb_gain | at least -8 dB | -6.00 dB | ss_cold | met (schematic; the limit is for the extracted core) |
-| gm_flatness | at most 1.5 dB | 0.027 dB | ss_cold | met |
-| carrier_trimmed | at least 35 dBc | 30.13 dBc | ss_cold sample 9; 4 of 30 samples below | not met, listed in signoff/pending |
+| if_s11 | at most -10 dB | -14.02 dB | ss_cold | met, extracted core |
+| usb_gain | at least -8 dB | -5.48 dB | ff_hot, 5.5 GHz LO (6.0 GHz output) | met, extracted core |
+| gm_flatness | at most 1.5 dB | 0.024 dB | ff_hot | met |
+| carrier_trimmed | at least 35 dBc | 37.18 dBc | ss_cold sample 7; all 30 samples at 35 or more | met |
 | ip1db | at least -16 dBm | -10 dBm or better | all three | met; no 1 dB loss up to the end of the sweep at -10 dBm |
-| dc_power | at most 20 mW | 16.94 mW | tt | met |
-| bias_startup | at most 5 % | 0.0019 % | ss_cold | met |
-| function_tt | at least -8 dB | -4.96 dB | tt | met |
-| function | at least -8 dB | -5.29 dB | ss_cold | met |
-| fb_stability | at least 45 deg | 140.1 deg | ss_cold | met |
-| cm_stability | at least 45 deg | 79.6 deg | ff_hot | met |
+| dc_power | at most 20 mW | 17.01 mW | tt | met; the specification sets it at typical (20.996 mW at ff_hot, 14.02 mW at ss_cold, printed by conversion) |
+| bias_startup | at most 5 % | 0.0023 % | ss_cold | met |
+| function_tt | at least -8 dB | -4.44 dB | tt | met |
+| function | at least -8 dB | -4.73 dB | ff_hot | met |
+| fb_stability | at least 45 deg | 116.5 deg | ff_hot | met |
+| cm_stability | at least 45 deg | 79.8 deg | ff_hot | met |
 | model_agreement | at most 1 dB | none | | not built, listed in signoff/pending |
-| dac_step (own) | at most 0.75 mV | 0.707 mV | ff_hot | met |
-| dac_range (own) | at least 10 mV | 10.54 mV | ss_cold | met |
-| usb_gain_dac_cm (own) | at least -8 dB | -6.98 dB | ss_cold, DAC common mode +20 mV | met |
+| dac_step (own) | at most 0.75 mV | 0.719 mV | ff_hot | met |
+| dac_range (own) | at least 10 mV | 10.25 mV | ss_cold | met |
+| dac_step_passives (own) | at most 0.75 mV | 0.738 mV | ff_hot with worst-case passives | met |
+| dac_range_passives (own) | at least 10 mV | 10.21 mV | ss_cold with best-case passives | met |
+| quad_current (own) | at least 0.5 mA | 0.061 mA | ss_cold (0.172 mA at tt, 0.314 mA at ff_hot) | not met, listed in signoff/pending |
+| usb_gain_dac_cm (own) | at least -8 dB | -6.19 dB | ff_hot, DAC common mode +20 mV | met |
 | ip1db_dac_cm (own) | at least -16 dBm | -10 dBm or better | all, both ends | met, as ip1db |
-| usb_gain_skewed (own) | at least -8 dB | -5.85 dB | ss_cold supply, temperature and passives | met |
+| usb_gain_skewed (own) | at least -8 dB | -5.68 dB | ff_hot supply, temperature and passives | met |
 | ip1db_skewed (own) | at least -16 dBm | -10 dBm or better | all | met, as ip1db |
-| carrier_untrimmed (stretch) | none | 17.66 dBc | ss_cold sample 9 | figure only |
-| carrier_trimmed_40 (stretch) | at least 40 dBc | 30.13 dBc | ss_cold sample 9; 19 of 30 below | missed |
-| nf_dsb (stretch) | at most 12 dB | 7.54 dB | ff_hot | met; an estimate from .noise, as the noise bench prints |
+| carrier_untrimmed (stretch) | none | 16.20 dBc | tt sample 1 | figure only |
+| carrier_trimmed_40 (stretch) | at least 40 dBc | 37.18 dBc | ss_cold sample 7; 12 of 30 below | missed |
+| nf_dsb (stretch) | at most 12 dB | 8.01 dB | ff_hot | met; an estimate from .noise, as the noise bench prints |
 
-The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. The planted
-fault follower_source_half (a follower bias mirror at half its ratio) fails if_s11 as it must.
+The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. It took 42.6 min
+on 8 cores and 226 CPU-minutes. The clean-clone CI run that followed, with the skewed command split into
+two benches, gave the same figure in every row. The planted fault follower_source_half (a follower bias mirror at
+half its ratio) fails if_s11 as it must (-2.40 dB at ss_cold). `signoff run signoff/core.toml`
+on the same commit gave SIGNOFF PASS: DRC clean, LVS 20 devices and 15 ports matched, the LU.b
+distance 5.95 um against 20 um, no wide-metal spacing fault, outp/outn balance 0.28 fF and net LO
+coupling 0.10 fF, and its planted fault quad_drain_swapped caught by LVS. The crossings of the
+ranges, run once outside CI, are in doc/design-notes.md.
+
+## Layout
+
+The core (gm_stage, injection and quad) is drawn by layout/core.tcl, a Magic script on the kit's
+device generators, as one cell of 80.8 x 139.9 um. `make layout` writes build/layout/core.gds and
+the core's LVS netlist. M1/M2 sit in one row as ABBA ABBA, four units of eight fingers each. The
+quad is a cross-quad in two rows (M3 M4 M6 M5 over M5 M6 M4 M3), so every switch, each output's
+pair and each d1 pair share one centroid. RL, RF and RG are mirror pairs side by side, the
+followers and the injection are mirrored about the axis, and d1p/d1n and outp/outn are routed as
+mirror images. Every port is labelled on metal. The plot below is made by `make layout-plot`.
+
+![Core layout](doc/core_layout.png)
+
+`signoff run signoff/core.toml` checks the drawn core alone: the kit's DRC deck, LVS, and own rows
+for LU.b and the wide-metal spacing rules (measured by layout/rules.py, which runs under
+$PYTHON_EXE for its klayout module), for the capacitance balance of outp/outn, and for the net LO
+coupling to the differential output. signoff/mixer.toml simulates the extracted core in every row.
+Magic extracts one device per finger, so the kit's mismatch draw, made per instance, is averaged
+over the fingers of each drawn device, which is nearer to silicon than one draw per device.
 
 ## Benches
 
@@ -86,22 +115,38 @@ the LO (0.316 V peak EMF a side for -3 dBm, 50 ohm a side), code and calibration
 and the balun. The balun is two 3 nH windings with k = 0.8, each with 17.1 ohm in series for a Q of 8
 at 7.25 GHz, into 100 ohm, the same at every corner. The Python package `meas/` reads the raw files
 and prints the figures. Transients start with the common-mode servo at the LO common mode that
-three short LO-on runs find, and a run fails if the IF common mode in the FFT window is more than
+two short LO-on runs find, and a run fails if the IF common mode in the FFT window is more than
 2 mV from its LO-off value.
+
+Five command benches write their own decks. carrier finds each sample's trim code by bisecting the
+calibration swing, then measures the carrier trimmed and at the middle code, and prints the quad's
+DC difference with the LO running in DAC steps. quad_current gives the branch currents and the
+least current of each quad half at -16 dBm. skewed_gain and skewed_p1db run conversion and p1db
+on the kit's fs and sf sections. passives runs the dac_range deck at each corner with the resistor, capacitor and HBT
+sections moved to the other side of their spread. Device currents of the extracted core are found
+by their terminals (meas/probes.py).
+
+Two runs stay outside CI. `make crossings` runs the blocks' benches once at the crossings of the
+specification's ranges (studies/crossings.toml), and `make carrier-study` switches the mismatch of
+one device group off at a time on chosen samples (studies/carrier.toml). Their results are in
+doc/design-notes.md. `make crossings` ends in an error while a row misses there, as quad_current
+does now.
 
 ## Use
 
 Two commands do all the set-up on a machine with the tools below:
 
 ```
-make        # netlists from xschem, then the whole mixer at typical: gain, power, carrier, S11
-make test   # Python packages, netlists and the tests
+make        # netlists from xschem, the core's layout, then the whole mixer at typical: gain, power, carrier, S11
+make test   # Python packages, netlists, layout and the tests
 ```
 
 `make sim BENCH=p1db CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which calls
-`make test`, then `signoff run signoff/mixer.toml` and prints signoff/pending.
+`make test`, then `signoff run` on signoff/core.toml and signoff/mixer.toml and prints
+signoff/pending.
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under $PDK_ROOT, Python 3 (numpy, spicelib,
-pytest, matplotlib from PyPI) and `signoff`, the sign-off command installed on the machine. The last
-line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs ngspice, xschem, Magic, netgen, KLayout with a Python that has its klayout module
+(named by $PYTHON_EXE), the IHP SG13G2 kit under $PDK_ROOT, Python 3 (numpy, spicelib, pytest,
+matplotlib from PyPI) and `signoff`, the sign-off command installed on the machine. The last line
+of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.

@@ -47,10 +47,10 @@ The second attempt is the drain control described above: with the M1 drain held 
 same case reads -7.02 dB with the drain at 0.235 V and 1.33 mA in the quad (conversion, ss_cold,
 dac_cm_error = +0.02, `signoff sim signoff/mixer.toml conversion --corner ss_cold`), and the row is met.
 
-**Carrier after trim.** The first corner run trimmed 30 samples to 32.1 to 59.5 dBc. Four samples
+**Carrier after trim, first schematic.** The first corner run trimmed 30 samples to 32.1 to 59.5 dBc. Four samples
 missed 35 dBc (tt sample 9 at 34.2, ss_cold sample 9 at 33.1, ff_hot samples 5 and 9 at 33.9
 and 32.1). In tt sample 9 the calibration swing at the chosen code is 11 % of a step, so the DC
-null is good and the residual carrier comes from elsewhere. The likely source is the threshold
+null is good and the residual carrier comes from elsewhere. We first took the source to be the threshold
 mismatch of the 40u/0.13u switches, which moves the switching instants and is not seen by a DC
 null. This is the first record on carrier_trimmed. Larger switches or a longer L trade LO
 drive and d1 capacitance, and are left for the corner and mismatch work.
@@ -67,7 +67,7 @@ pulse of the quad current whose sign alternates every half cycle, so it carries 
 frequency, about I_quad x dVt / (LO slope at the crossing), while its mean, which the DC null sees,
 stays zero. The directions are switch area (the threshold spread falls as one over the root of the
 area, so four times the area gives about 6 dB, at the cost of LO drive and d1 capacitance) and less
-DC current in the quad. The row stays in signoff/pending with its worst figure.
+DC current in the quad. The group study below does not bear this out.
 
 **The M1 drain followed the threshold difference.** The M1 drain sits at Vgs1 + I13 x RF - |Vgs9|,
 so it moved with the NMOS and PMOS thresholds: 0.266 V at tt, 0.214 V at ss_cold and 0.188 V with
@@ -95,12 +95,210 @@ tracks the pin transconductance. The step then read 0.697, 0.692 and 0.707 mV an
 10.69, 10.54 and 10.88 mV at tt, ss_cold and ff_hot (`signoff sim signoff/mixer.toml dac_range`
 at each corner).
 
+**DAC step out of its window at ff_hot and at the passives' crossings.** With the core drawn and
+the quad share on rsil, the step read 0.707, 0.657 and 0.766 mV at tt, ss_cold and ff_hot, and
+the crossings run gave 0.799 mV at fast MOS, 85 C, 1.26 V with worst-case passives against the
+0.75 mV of dac_step, and a range of 9.87 mV at slow MOS, -20 C, 1.14 V with best-case passives
+against the 10 mV of dac_range (dac_range, extracted core; the crossings run below). One-off
+operating points with ammeters in the reference and in the 16-unit cell split the step into its
+parts. The pin transconductance times the reference resistance held within +/-3.6 % over the six
+cases, and vdd/8 moves +/-5 %, but the mirror from the reference to the units gave 3.50 to 3.99
+where 4 was drawn: the nb_dac diode sat at 0.33 to 0.46 V and the unit drains, one steering
+switch below d1, at 0.19 to 0.27 V, and the kit's NMOS at L = 1 um loses about 0.5 %/10 mV of
+drain voltage there. MND is no longer a diode. Its drain, one copy of a four-unit steering switch
+below ydac, is held at vdd/4, the d1 level, by a small amplifier (MT1 to MT5, the input pair of the
+drain control) whose output drives nb_dac, with a 0.6 pF Miller capacitor across MND. Every unit
+and MND then see one drain voltage, and the step spread over the six cases fell from 1.23 to
+1.09. The reference resistor was lengthened by 12 % (RDAC 37.8 to 42.3 um, RDACP 12.1 to 13.5 um)
+to centre it: step 0.687, 0.673 and 0.719 mV, range 10.55, 10.25 and 11.07 mV at tt, ss_cold and
+ff_hot, and 0.716, 0.673 and 0.738 mV, range 11.00, 10.21 and 11.37 mV at the three crossings
+(dac_range, extracted core, `signoff sim signoff/mixer.toml dac_range` and `signoff sim
+studies/crossings.toml dac_range`). The own rows dac_step_passives and dac_range_passives keep
+the two crossing cases: the passives command runs the dac_range deck at each corner with the
+passives moved to the other side of their spread.
+
+**DAC mirror loop margin stated without a run.** The Miller capacitor CT of the new mirror
+amplifier carried the comment "25 MHz loop, well below MND's pole at ydac", a hand estimate that no
+run had made. A one-off run broke the loop at MND's gate (1 GH from the amplifier output, the AC
+source through 1 F, the unit gates left on the amplifier side) in the dac_range deck at code 16
+with the LO off, extracted core, and took the .ac loop gain: 56, 58 and 54 dB at low frequency,
+0 dB at 75, 82 and 65 MHz, and 80, 82 and 76 deg of margin at tt, ss_cold and ff_hot, falling
+monotonically above. ydac sat at 0.300, 0.285 and 0.313 V against vdd/4 of 0.300, 0.285 and 0.315 V.
+The comment now gives these figures. The loop has no bench in CI yet, so it stands in
+signoff/pending as dac_loop_bench.
+
+## Carrier and quad current on the drawn core
+
+**Mismatch groups.** `make carrier-study` (studies/carrier.toml, schematic leaves, sample 9 at
+each corner) runs the carrier command's calibration and then transients at the null code and its
+two neighbours, first with every draw on and then with one group's draws off. It prints the
+carrier at the load and in the switches' own currents, and splits the null code's carrier into a
+part in phase with one DAC step and a part in quadrature. The figures below are from that target
+on the circuit as committed (the coupling and bias groups were run by the same command with
+CARRIER_STUDY_GROUPS=coupling,bias after a fix to the group selection).
+
+| Group off | tt load (dBc) | tt in phase (steps) | tt quadrature (dBc) | ss_cold load (dBc) | ff_hot load (dBc) |
+|---|---|---|---|---|---|
+| none | -31.5 | -0.84 | -46.5 | -42.0 | -41.7 |
+| quad M3 to M6 | -37.3 | -0.38 | -43.5 | -35.5 | -32.2 |
+| M1/M2 | -57.3 | -0.04 | -65.4 | -38.3 | -38.1 |
+| M9 to M12 and RG | -33.1 | -0.69 | -46.6 | -38.1 | -32.0 |
+| M13/M14 | -31.2 | -0.88 | -43.2 | -38.9 | -36.4 |
+| M7/M8 | -44.5 | 0.10 | -45.9 | -42.3 | -39.0 |
+| RF and RL | -32.1 | -0.78 | -46.4 | -41.3 | -43.9 |
+| trim DAC | -31.5 | -0.84 | -46.5 | -42.0 | -41.7 |
+| coupling | -31.5 | -0.84 | -46.5 | -42.0 | -41.7 |
+| bias | -32.5 | -0.75 | -46.0 | -40.4 | -44.5 |
+
+In this sample the carrier that no code removes is in phase with the DAC step, not in quadrature:
+at tt the load shows -0.84 steps while the quad's DC difference with the LO running is -0.39 steps,
+and with the M1/M2 draws off both fall to -0.04 steps. The M1/M2 length draw (2 nm on 0.13 um, a
+1.5 % change) moves their output conductance and drain charge. With the LO running, d1 sits higher
+than in calibration and ripples at twice the LO, so the tails' balance moves away from what the DC
+null set, and their 2 f_LO currents differ. The followers, which the plan suspected, move the
+carrier by under 2 dB. The switch groups matter in other samples (the first run of the study,
+before the gate stop, found the quad and M1/M2 groups each near -40 dBc in quadrature).
+
+The kit draws no random numbers for an instance with mm_ok=0, so every later instance receives
+another draw and the sample changes (a one-off deck with three devices showed it). The study
+therefore gives each quieted instance a twin on one rail that keeps its draw. For the same reason
+any added or removed instance re-deals the draws of every later one, so a sample number names a
+different draw after each circuit change.
+
+**Carrier on the extracted core.** Magic extracts the core as one device per finger, and the kit
+draws per instance, so M1 with 32 fingers gets 32 length draws whose mean spreads a sixth as much
+as the schematic's single draw. That is nearer to silicon, where the length varies finger by
+finger, and it is what the extracted rows simulate. With the core drawn, carrier_trimmed read 35.28
+to 57.94 dBc over the 30 samples (worst ss_cold sample 3, `signoff sim signoff/mixer.toml carrier
+--corner tt,ss_cold,ff_hot`, extracted core, before the run-time changes below). The schematic with
+its single draw per device still misses in sample 9 (-31.5 dBc at the null code above), so the
+margin comes from the finger averaging of the drawn devices. A change at the cause (M1/M2 at a
+longer length, or a calibration taken at the d1 level of the running LO) is left for later. The
+attempts on the row were:
+
+1. The follower gate stop RG (150 ohm of rsil between fgp and the M9 gate), aimed at the 2 f_LO
+   current that the plan put on the follower gate. The tail's 2 f_LO current stayed near 1.05 mA
+   peak (quad_current, tt, extracted), and the study above shows the followers matter little. RG
+   stays, since it costs little (120.7 deg of loop margin and -14.8 dB of S11 at tt, extracted).
+2. The quad share that follows vdd/R (next note), which moved the carrier little.
+3. The drawn core with its devices in fingers, which meets the row on all 30 samples.
+
+The whole run with the DAC mirror change gave 37.18 to 56.85 dBc over the 30 samples, worst at
+ss_cold sample 7, with 12 samples under the 40 dBc of the stretch row (signoff run
+signoff/mixer.toml, extracted core). The row is met and off the pending list.
+
+**Quad current at -16 dBm.** The own row quad_current holds the least current of either quad half
+over the cycle at -16 dBm, output 7 GHz, at 0.5 mA. Three attempts:
+
+1. The quad share comes from vdd/8 across an rsil resistor (RQ) through its own amplifier, in place
+   of the constant-gm mirror, so it follows the signal current. The quad's DC current went from
+   2.0, 1.47 and 2.7 mA to 1.97, 1.70 and 2.17 mA at tt, ss_cold and ff_hot, and the least current
+   read 0.18, 0.06 and 0.33 mA (p1db on the schematic). RQ was first written with three bends and
+   read four times its straight value in simulation (171 um at 1 um wide: 4.7 kohm against 1.2
+   kohm), so it is straight.
+2. The gate stop RG, which left the least current where it was (0.18, 0.06 and 0.33 mA,
+   quad_current on the extracted core).
+3. 0.6 mA moved from the injection to the quad (MNI from 10 to 6 um, MPS at 325 uA). DC 2.49, 2.20
+   and 2.73 mA, least 0.40, 0.19 and 0.64 mA (quad_current, extracted), DC power unchanged. But the
+   larger switch transconductance lowered the impedance at d1 and with it the follower loop gain,
+   which no longer reached 0 dB with the IF port open (loop, every corner), and S11 rose to -12.9 dB
+   at ss_cold. This step was taken back. MPS and its diode MPQ kept a fourfold width, so MPS stays
+   saturated with 0.15 V across it at ss_cold, and RQ was set for about 2 mA again: DC 1.99, 1.78
+   and 2.19 mA, least 0.17, 0.06 and 0.31 mA (quad_current, extracted), loop margin 120.3, 128.9
+   and 117.0 deg, S11 -14.9, -14.0 and -15.9 dB.
+
+At -16 dBm each half carries the IF current (1.12 mA peak) and the tail's current at twice the LO
+(1.04 mA peak at tt). d1 ripples by 22 mV at 13 GHz across an effective 580 fF, of which the
+extracted wiring is about 170 fF. That current is set mostly by the switch pair's own source
+resistance (near 50 ohm) and much less by the capacitance (24 ohm at 13 GHz), so it grows with the
+DC current (by about half of it) and shrinks little with less capacitance. The least current then
+rises by half of any added DC current, and ss_cold would need near 3 mA in the quad, a 0.45 V drop
+on RL that puts the switches in triode at the LO crest, and a larger share already cost the
+follower loop its gain. The remedy is an architecture change, such
+as current bled into the quad outputs in place of the injection at d1, so the quad carries all of
+M1's current. It needs its own review, so the row stays in signoff/pending with its best figure.
+
+**Run time with the extracted core.** The extracted core holds 412 MOS fingers and 206 wiring
+capacitors, and its transients run about three times longer than the schematic's. The benches were
+trimmed to keep CI near its budget. Transients run with a 2 ps maximum step and their LO-settling
+runs with 5 ps (the USB gain at tt moved by 0.001 dB, conversion on the schematic; a 4 ps step
+took as long, since the truncation error sets the step). The LO common mode is settled in two
+secant steps from the LO-off value, and one after the first LO or level. The carrier command starts
+its middle-code run where the trimmed run settled, and finds the null by bisection (7 codes in
+place of 32, the same codes on the first samples). p1db steps 2 dB from -22 to -10 dBm, which the
+compression test still holds within 0.2 dB. The skewed command runs one ngspice at a time.
+The whole run of signoff/mixer.toml then took 226 CPU-minutes, 42.6 min on 8 cores (signoff run
+with the DAC mirror change); signoff/core.toml took under a minute. The wall time is longer than
+the CPU time over 8 cores because the skewed command's four transients run one after another at
+each corner and are the last to finish. The command was then split into two benches,
+skewed_gain and skewed_p1db, one deck type each, so that signoff can run them on two cores while
+each still starts one ngspice at a time.
+
+**CI over its time aim.** `.ci/run` on a clean clone with an empty HOME, after that split, took
+48.4 min on 8 cores and 289 CPU-minutes, 36 min of the 8 cores against the aim of 30. By the run
+folders' times, p1db took 91 CPU-minutes (nine sweeps: three corners, and the DAC common mode at
+its two ends for ip1db_dac_cm, each level a settled run of its own), carrier 71, skewed_p1db 62,
+conversion 33 and skewed_gain 24; every other bench took under 4. The skewed_p1db runs started 26
+min into the run and were the last to end, so the split did not shorten the wall time. The cut
+left for the next change is the compression sweep: the levels stepped in one transient after one
+LO settling, which must hold the compression figure within its test's accuracy.
+
+**Planted fault out of date.** The first whole run after the DAC mirror change ended in an error
+in the faults check: the patch of follower_source_half no longer applied, since a comment in its
+context in xschem/bias.py had changed. The patch was written again against the current file, with
+the same change (the pb_fb diode MPF at two fingers), and the next run caught it by if_s11.
+
+**Device currents on the extracted core.** Its devices are renumbered, one a finger, so benches
+that need a branch current (quad_current, carrier) find the fingers by their terminals in the
+netlist (meas/probes.py) and sum them. The kit's model gives ids positive whichever terminal is
+named the drain, and the extracted fingers alternate, so every finger adds.
+
+## Crossings run
+
+`make crossings` (studies/crossings.toml: `signoff sim` of s11, gm_flat, loop, cm_loop, dac_range,
+startup, noise, quad_current, conversion and p1db, no mismatch samples) ran once on the circuit as
+committed with the DAC mirror held at the d1 level, extracted core with the bias, trim DAC and
+coupling on the schematic. It took 24 min on 8 cores at 5 jobs, 95 CPU-minutes. The three
+crossings are fast MOS at 85 C and 1.14 V with best-case passives (ff_hot_low), slow MOS at -20 C
+and 1.14 V with best-case passives (ss_cold_bcs), and fast MOS at 85 C and 1.26 V with worst-case
+passives (ff_hot_wcs).
+
+| Row | Limit | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| if_s11 (dB) | at most -10 | -14.94 | -22.29 | -10.99 |
+| usb_gain (dB, worst LO) | at least -8 | -5.86 | -5.70 | -5.16 |
+| gm_flatness (dB) | at most 1.5 | 0.018 | 0.011 | 0.017 |
+| ip1db (dBm) | at least -16 | -10 or better | -10 or better | -10 or better |
+| dc_power (mW) | at most 20 | 16.83 | 18.19 | 15.96 |
+| bias_startup (%) | at most 5 | 0.00007 | 0.0007 | 0.0006 |
+| fb_stability (deg) | at least 45 | 117.5 (1271 MHz) | 129.0 (1251 MHz) | 118.3 (1050 MHz) |
+| cm_stability (deg) | at least 45 | 82.2 | 102.1 | 83.0 |
+| nf_dsb (dB, stretch) | at most 12 | 8.20 | 7.37 | 7.90 |
+| dac_step (mV, own) | at most 0.75 | 0.716 | 0.673 | 0.738 |
+| dac_range (mV, own) | at least 10 | 11.00 | 10.21 | 11.37 |
+| quad_current (mA, own) | at least 0.5 | 0.228 | 0.200 | 0.121 |
+| usb_gain_dac_cm (dB, own) | at least -8 | -6.81 | -6.35 | -6.07 |
+| ip1db_dac_cm (dBm, own) | at least -16 | -10.36 | -10 or better | -10.74 |
+
+Every row holds but quad_current, which misses here as at the three corners (its note above). The
+thinnest margin is if_s11 at ff_hot_wcs, 1.0 dB, at 510 MHz: fast MOS, hot, with the rsil feedback
+resistor at its high end. With the DAC common mode 20 mV high the gain falls with the d1 level
+(0.23 to 0.25 V), and ip1db_dac_cm shows the first 1 dB loss inside the sweep at both fast
+crossings, still 5 dB inside the limit. The quad's 2 f_LO current was 0.94, 1.14 and 0.92 mA peak
+on DC currents of 1.95, 2.20 and 1.71 mA.
+
+An earlier run of the same target, on the circuit before the DAC mirror change, gave the figures of
+the DAC step note above for dac_range, and its conversion and p1db runs failed to measure: the
+benches probed the follower source by its schematic name (xgm.fsp), which the extracted
+netlist spells as one flat name (xgm_fsp). The benches now save both names and meas/post.py takes the one present; the run above is
+the first with those two benches measured at the crossings.
+
 ## Benches
 
 **The servo was judged before it settled.** Each transient starts from an LO-off operating point.
 A running LO lifts the quad's common source by about 90 mV and the servo, with a time constant
 near 70 ns, lowers the LO common mode to match. An 8 ns run sees almost none of that. The benches
-now find the LO common mode with the LO running by three secant steps on 5 ns runs and start the
+now find the LO common mode with the LO running by secant steps on 5 ns runs and start the
 final run there, holding the servo output with an initial condition.
 
 **The held servo output kicked the amplifier.** Holding only the servo output in the operating
