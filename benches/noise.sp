@@ -12,6 +12,9 @@ xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer
 
 .param if_emf=0 lo_emf=0 cal_enable=1 cal_direction=1
 
+* ngspice's .noise does not run on the KLU solver that the sign-off options choose
+.option sparse
+
 .control
 set num_threads=1
 

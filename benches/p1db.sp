@@ -59,10 +59,11 @@ foreach level -30 -22 -20 -18 -16 -14 -12 -10
   end
 
   set trials = 1
+  * 6 ns: the gain has settled 2 ns after the start, and meas.post reads 2 to 6 ns
   alterparam vlo_start=$vlo_try
   reset
   save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xcore.xgm_fsp) v(xdut.xbias.vlo_cm)
-  tran 2p 8n 0 2p
+  tran 2p 6n 0 2p
   write p1db_{$level}.raw
   destroy
 end

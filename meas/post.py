@@ -14,6 +14,8 @@ PORTS = ROOT / "benches" / "ports.inc"
 LOAD_OHM = 100.0
 IF_HZ = 500e6
 WINDOW = (4e-9, 8e-9)
+# The compression runs last 6 ns: the gain in 2 to 6 ns reads within 0.003 dB of 4 to 8 ns at -10 dBm
+P1DB_WINDOW = (2e-9, 6e-9)
 CM_SETTLED_MV = 2.0
 
 
@@ -48,8 +50,8 @@ def if_available_dbm():
     return sources.available_power_dbm(PORTS.read_text(), "vifp", "vifn")
 
 
-def window_mean(time, values):
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+def window_mean(time, values, window=WINDOW):
+    inside = (time >= window[0]) & (time <= window[1])
     if inside.sum() < 100:
         raise MeasurementError("too few points in the FFT window")
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
@@ -63,30 +65,30 @@ def follower_source(plot):
     return names[0]
 
 
-def operating_point(record):
+def operating_point(record, window=WINDOW):
     """Means over the FFT window of the nodes and branches that the design review asks for."""
     plot = record.plot("transient")
     time = np.asarray(plot["time"], dtype=float)
     mean = {
-        "d1_v": window_mean(time, plot["v(xdut.d1p)"]),
-        "follower_source_v": window_mean(time, plot[follower_source(plot)]),
-        "if_cm_current_ua": 1e6 * window_mean(time, -plot["i(edac)"]),
-        "if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2),
-        "vlo_cm_v": window_mean(time, plot["v(xdut.xbias.vlo_cm)"]),
+        "d1_v": window_mean(time, plot["v(xdut.d1p)"], window),
+        "follower_source_v": window_mean(time, plot[follower_source(plot)], window),
+        "if_cm_current_ua": 1e6 * window_mean(time, -plot["i(edac)"], window),
+        "if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2, window),
+        "vlo_cm_v": window_mean(time, plot["v(xdut.xbias.vlo_cm)"], window),
     }
     # movement of the servo output across the window: near zero once the servo has settled
-    middle = (WINDOW[0] + WINDOW[1]) / 2
-    early = (time >= WINDOW[0]) & (time <= middle)
-    late = (time >= middle) & (time <= WINDOW[1])
+    middle = (window[0] + window[1]) / 2
+    early = (time >= window[0]) & (time <= middle)
+    late = (time >= middle) & (time <= window[1])
     vlo = plot["v(xdut.xbias.vlo_cm)"]
     mean["vlo_cm_drift_mv"] = 1e3 * (float(np.trapezoid(vlo[late], time[late]) / (time[late][-1] - time[late][0]))
                                       - float(np.trapezoid(vlo[early], time[early]) / (time[early][-1] - time[early][0])))
     return time, plot, mean
 
 
-def tones_at(time, plot, f_lo):
+def tones_at(time, plot, f_lo, window=WINDOW):
     return spectrum.mixer_tones(time, plot["v(rfout)"], np.zeros_like(plot["v(rfout)"]), f_lo, IF_HZ,
-                                WINDOW[0], WINDOW[1], LOAD_OHM)
+                                window[0], window[1], LOAD_OHM)
 
 
 def cm_off_volts(folder, log="run.log"):
@@ -139,11 +141,11 @@ def p1db():
     outputs = []
     for level in levels:
         record = raw.read(folder / f"p1db_{level}.raw")
-        time, plot, mean = operating_point(record)
+        time, plot, mean = operating_point(record, P1DB_WINDOW)
         check_settled(mean, cm_off, f"{-level}dbm")
-        outputs.append(tones_at(time, plot, 6.5e9).upper_dbm)
+        outputs.append(tones_at(time, plot, 6.5e9, P1DB_WINDOW).upper_dbm)
         if level == -16:
-            inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+            inside = (time >= P1DB_WINDOW[0]) & (time <= P1DB_WINDOW[1])
             show("d1_least_v_16dbm", float(np.min(plot["v(xdut.d1p)"][inside])))
             for key, value in mean.items():
                 show(f"{key}_16dbm", value)

@@ -79,9 +79,10 @@ the project's own; the open rows are listed in signoff/pending with their reason
 | carrier_trimmed_40 (stretch) | at least 40 dBc | 37.18 dBc | ss_cold sample 7; 12 of 30 below | missed |
 | nf_dsb (stretch) | at most 12 dB | 8.01 dB | ff_hot | met; an estimate from .noise, as the noise bench prints |
 
-The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. It took 42.6 min
-on 8 cores and 226 CPU-minutes. The clean-clone CI run that followed, with the skewed command split into
-two benches, gave the same figure in every row. The planted fault follower_source_half (a follower bias mirror at
+The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. It took 38.5 min
+on 8 cores and 243 CPU-minutes. In that run the noise bench stopped on the KLU solver that the
+sign-off options choose; the noise deck now asks for the sparse solver, and nf_dsb above is from
+`signoff sim signoff/mixer.toml noise --corner tt,ss_cold,ff_hot` after that change. The planted fault follower_source_half (a follower bias mirror at
 half its ratio) fails if_s11 as it must (-2.40 dB at ss_cold). `signoff run signoff/core.toml`
 on the same commit gave SIGNOFF PASS: DRC clean, LVS 20 devices and 15 ports matched, the LU.b
 distance 5.95 um against 20 um, no wide-metal spacing fault, outp/outn balance 0.28 fF and net LO

@@ -239,9 +239,49 @@ each still starts one ngspice at a time.
 folders' times, p1db took 91 CPU-minutes (nine sweeps: three corners, and the DAC common mode at
 its two ends for ip1db_dac_cm, each level a settled run of its own), carrier 71, skewed_p1db 62,
 conversion 33 and skewed_gain 24; every other bench took under 4. The skewed_p1db runs started 26
-min into the run and were the last to end, so the split did not shorten the wall time. The cut
-left for the next change is the compression sweep: the levels stepped in one transient after one
-LO settling, which must hold the compression figure within its test's accuracy.
+min into the run and were the last to end, so the split did not shorten the wall time.
+
+**The compression sweep in one transient, tried and not kept.** One transient that steps the IF
+level in place (-30 dBm to 8 ns, then each level for 6 ns with its FFT window in the last 4 ns, the
+stepped EMF entering as its Norton current across the 50 ohm source resistors) took 3.8
+CPU-minutes at tt against 9.1 for the settled runs. Its gain fell away from theirs as the level
+rose: -4.699 dB against -4.481 dB at -10 dBm, 0.22 dB (tt, extracted core, one-off decks outside
+the project). A run held at -10 dBm for 32 ns after the step showed why. The servo output climbs at
+0.2 mV/ns towards a value 18 mV above its -30 dBm setting, while the IF common mode stays within
+1.4 mV of its LO-off value, so the 2 mV settling check does not see it; 18 mV of LO common mode is
+worth 0.2 dB of gain. A run started at -10 dBm read -4.504 to -4.507 dB in every 4 ns window from
+4 to 40 ns. A stepped sweep therefore reads the gain with the servo set for -30 dBm, not the steady
+state that the row asks for, and each level keeps a settled run of its own.
+
+**Where the bench time goes, and the cuts taken.** The operating points cost little (a deck of three
+operating points and a short transient ran in 6 s); the time is in the transient steps, about 4.8 s
+a simulated nanosecond on the extracted core, so a compression sweep (nine 5 ns settling runs and
+eight runs of 8 ns) is 109 ns. The cuts, each checked on p1db at tt (extracted core, `signoff sim
+signoff/mixer.toml p1db --corner tt`, which also runs the DAC common mode at both ends):
+- each level's run lasts 6 ns and its FFT window is 2 to 6 ns, since in the run started at -10 dBm
+  the 2 to 6 ns window read within 0.003 dB of 4 to 8 ns;
+- ngspice runs with the KLU solver and goes to gmin stepping at once (noopiter), since plain Newton
+  never reached the operating point here (the bias amplifiers' loops). Two sweeps run side by side
+  took 8.8 minutes with these options and 9.5 without, and the gains agreed within 0.001 dB. A
+  reltol of 1e-3 saved 18 % but moved the gains by 0.006 dB and was not taken.
+Together the three sweeps at tt took 23.3 CPU-minutes against 27.4 before, and every gain stayed
+within 0.007 dB of the earlier run (ip1db -10 dBm, a lower bound, as before; the largest gain rise
+0.493 dB against 0.501 dB at DAC common mode -20 mV). The carrier at tt over its 10 samples took
+21.3 CPU-minutes with the new options (worst 37.42 dBc, sample 8).
+
+The whole run of signoff/mixer.toml with these cuts took 38.5 min on 8 cores and 243 CPU-minutes
+(`signoff run signoff/mixer.toml`, extracted core; 48.4 min and 289 before), and every row read as
+before to the printed digits. By the run folders' times, carrier took 73 CPU-minutes, p1db 70,
+skewed_p1db 43, conversion 30 and skewed_gain 20, the rest 7 together. Two things in that run
+were mended after it:
+- **.noise does not run on KLU.** ngspice stopped the noise bench with "Noise simulation is not
+  (yet) supported with 'option KLU'", so the stretch row nf_dsb had no figure. The noise deck now
+  asks for the sparse solver itself (`.option sparse`), and gave 6.97 to 8.01 dB over the three
+  corners, as before (`signoff sim signoff/mixer.toml noise --corner tt,ss_cold,ff_hot`).
+- **Bench order does not set the start order.** The run listed the benches longest first, so that
+  the long ones would start first. signoff still started them in the order of the rows (s11,
+  conversion, gm_flat and carrier first, skewed_p1db about 25 min in), so the listing went back to
+  its earlier order.
 
 **Planted fault out of date.** The first whole run after the DAC mirror change ended in an error
 in the faults check: the patch of follower_source_half no longer applied, since a comment in its
