@@ -24,8 +24,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - M9/M10 sit in their own n-wells tied to their sources, in moderate inversion at 1.1 mA. The
        level shift through RF, about 1.6 mA a side at tt, is set by the drain control of row 12
        and counted in the power.
-     - conversion and p1db print V(d1), the follower source and the M1 and quad currents;
-       ss_cold runs of every row.
+     - conversion and p1db print V(d1) and the follower source; quad_current prints the M1 and
+       quad currents, summed over the extracted fingers; ss_cold runs of every row.
    * - 2
      - A mirrored DAC unit current moves as 1/(mu R), so the 5-bit DAC cannot hold both a step
        under 0.75 mV and a range over +/-10 mV at every corner.
@@ -150,7 +150,7 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - high
      - The quad share is now vdd/8 across rsil, so it follows the signal current: 1.99, 1.78 and
        2.19 mA a side at tt, ss_cold and ff_hot. The least current at -16 dBm is 0.17, 0.06 and
-       0.31 mA, short of 0.5 mA, because the tail's 2 f_LO current (about 1 mA peak) grows with
+       0.31 mA (quad_current, extracted core, whole sign-off run), short of 0.5 mA, because the tail's 2 f_LO current (about 1 mA peak) grows with
        the DC current. A larger share cost the follower loop its gain. The row stays open with its
        analysis in the design notes.
      - own row quad_current, listed in signoff/pending; p1db prints gain_rise_max_db.

@@ -1,20 +1,17 @@
 """Carrier suppression after the calibration DC null, for one corner and mismatch sample."""
 
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, probes, raw, spectrum
-from .errors import MeasurementError
-from .post import LOAD_OHM, IF_HZ, WINDOW, header_and_netlist, show, run_folder
+from . import ngspice, probes, raw
+from .errors import MeasurementError, command
+from .post import check_settled, header_and_netlist, run_folder, show, supply_volts, tones_at, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 LO_HZ = 6.5e9
 MIDDLE = 16
-CM_SETTLED_MV = 2.0
 
 SETTLE = """
   * settle the LO common mode by secant steps on 5 ns LO-on runs, two of them from the LO-off value
@@ -122,9 +119,13 @@ def calibration_deck():
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def quad_branches():
+def core_devices():
+    """The core's devices in the netlist that signoff hands the bench, extracted or schematic."""
+    return probes.netlist_devices(header_and_netlist()[1], ROOT / "spice" / "core.spice")
+
+
+def quad_branches(devices):
     """Quad currents by side and by output, as signed sums of device probes."""
-    devices = probes.netlist_devices(os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "core.spice")
     return {"quad_p": probes.quad_side(devices, "p"), "quad_n": probes.quad_side(devices, "n"),
             **probes.switch_pairs(devices)}
 
@@ -189,18 +190,16 @@ def null_code(log_text):
     return best, swings, abs(swings[31] - swings[0]) / 31
 
 
-def quad_difference(plot, time, inside, branches, step_v):
+def quad_difference(plot, time, branches, step_v):
     """The quad's DC difference with the LO running, in DAC steps, which the DC null should hold near zero.
 
     A calibration step is the output difference of one code across both loads, so the loads'
     resistance, taken from their DC drop, turns it into a current.
     """
-    span = time[inside][-1] - time[inside][0]
-
     def mean(values):
-        return float(np.trapezoid(values[inside], time[inside]) / span)
+        return window_mean(time, values)
 
-    supply = float(os.environ["SIGNOFF_VDD"])
+    supply = supply_volts()
     loads = sum((supply - mean(plot[f"v(xdut.{output})"])) / mean(summed(plot, branches[output]))
                 for output in ("outp", "outn"))
     difference = mean(summed(plot, branches["quad_p"]) - summed(plot, branches["quad_n"]))
@@ -216,7 +215,7 @@ def main():
     show("calibration_step_mv", 1e3 * step_v)
     show("calibration_residual_steps", swings[code] / step_v)
 
-    branches = quad_branches()
+    branches = quad_branches(core_devices())
     saved = sorted({term[1:] for terms in branches.values() for term in terms})
     transient = ngspice.run(folder, "transient", transient_deck(code, saved))
     before = re.findall(r"^calibration_swing_code0 = \S+ (\S+)$", calibration, re.MULTILINE)
@@ -229,24 +228,13 @@ def main():
         cm_off = value(transient, f"cm_off_{label}")
         plot = raw.read(folder / f"carrier_{label}.raw").plot("transient")
         time = np.asarray(plot["time"], dtype=float)
-        inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-        cm = (plot["v(ifp)"] + plot["v(ifn)"]) / 2
-        shift_mv = 1e3 * (float(np.trapezoid(cm[inside], time[inside]) / (time[inside][-1] - time[inside][0])) - cm_off)
-        show(f"if_cm_shift_{label}_mv", shift_mv)
-        if abs(shift_mv) > CM_SETTLED_MV:
-            raise MeasurementError(f"{label}: the IF common mode moved {shift_mv:.2f} mV, so the servo had not settled")
-        tones = spectrum.mixer_tones(time, plot["v(rfout)"], np.zeros_like(plot["v(rfout)"]), LO_HZ, IF_HZ,
-                                     WINDOW[0], WINDOW[1], LOAD_OHM)
-        results[label] = -tones.carrier_dbc
+        check_settled({"if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2)}, cm_off, label)
+        results[label] = -tones_at(time, plot, LO_HZ).carrier_dbc
         if label == "trimmed":
-            quad_difference(plot, time, inside, branches, step_v)
+            quad_difference(plot, time, branches, step_v)
     show("suppression_trimmed_dbc", results["trimmed"])
     show("suppression_untrimmed_dbc", results["middle"])
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"carrier: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("carrier", main)

@@ -1,14 +1,13 @@
 """Carrier study: which mismatch group leaves a carrier that the DC null cannot trim."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import carrier, ngspice, raw, spectrum
-from .errors import MeasurementError
-from .post import IF_HZ, WINDOW, run_folder, show
+from .errors import MeasurementError, command
+from .post import IF_HZ, WINDOW, header_and_netlist, run_folder, show, window_mean
 
 LO_HZ = carrier.LO_HZ
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rsil", "rppd", "rhigh", "cap_cmim")
@@ -88,9 +87,7 @@ def phasors(path):
     frequencies = [LO_HZ, LO_HZ + IF_HZ]
     load = spectrum.tones(time, plot["v(rfout)"], frequencies, *WINDOW)
     quad = spectrum.tones(time, (m3 + m6) - (m4 + m5), frequencies, *WINDOW)
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    span = time[inside][-1] - time[inside][0]
-    difference = float(np.trapezoid(((m3 + m4) - (m5 + m6))[inside], time[inside]) / span)
+    difference = window_mean(time, (m3 + m4) - (m5 + m6))
     return load[0] / load[1], quad[0] / quad[1], difference
 
 
@@ -146,8 +143,9 @@ def main():
     seeds = os.environ.get("CARRIER_STUDY_SEEDS", "9").split(",")
     groups = os.environ.get("CARRIER_STUDY_GROUPS", ",".join(GROUPS)).split(",")
     seed = os.environ.get("SIGNOFF_SEED", "")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    header_path, netlist_path = header_and_netlist()
+    header = Path(header_path).read_text()
+    netlist = Path(netlist_path).read_text()
     # the other samples of the run are not studied
     if seed not in seeds:
         show("studied", 0)
@@ -158,8 +156,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"carrier_study: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("carrier_study", main)

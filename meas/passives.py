@@ -10,11 +10,10 @@ those of the corner.
 """
 
 import re
-import sys
 from pathlib import Path
 
 from . import ngspice
-from .errors import MeasurementError
+from .errors import MeasurementError, command
 from .post import header_and_netlist, run_folder
 from .skewed import deck_text
 
@@ -65,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"passives: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("passives", main)

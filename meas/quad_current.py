@@ -1,23 +1,16 @@
 """Branch currents of the core at -16 dBm IF, and the least current of each quad half over the cycle."""
 
-import os
-import sys
-
 import numpy as np
 
 from . import carrier, ngspice, probes, raw, spectrum
-from .errors import MeasurementError
-from .post import WINDOW, run_folder, show
+from .errors import command
+from .post import WINDOW, check_settled, run_folder, show, window_mean
 
 LEVEL_DBM = -16
-CM_SETTLED_MV = 2.0
 
 
 def branches():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        raise MeasurementError("SIGNOFF_NETLIST must be set: run this as a signoff command bench")
-    devices = probes.netlist_devices(netlist, carrier.ROOT / "spice" / "core.spice")
+    devices = carrier.core_devices()
     return {"quad_p": probes.quad_side(devices, "p"), "quad_n": probes.quad_side(devices, "n"),
             "m1": probes.m1_side(devices, "p"), "m2": probes.m1_side(devices, "n")}
 
@@ -47,19 +40,11 @@ def main():
     plot = raw.read(folder / "quad_current.raw").plot("transient")
     time = np.asarray(plot["time"], dtype=float)
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    span = time[inside][-1] - time[inside][0]
-
-    def mean(values):
-        return float(np.trapezoid(values[inside], time[inside]) / span)
-
-    shift_mv = 1e3 * (mean((plot["v(ifp)"] + plot["v(ifn)"]) / 2) - cm_off)
-    show("if_cm_shift_mv", shift_mv)
-    if abs(shift_mv) > CM_SETTLED_MV:
-        raise MeasurementError(f"the IF common mode moved {shift_mv:.2f} mV, so the servo had not settled")
+    check_settled({"if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2)}, cm_off, "16dbm")
 
     currents = {name: carrier.summed(plot, terms) for name, terms in groups.items()}
     for name, values in currents.items():
-        show(f"{name}_mean_ma", 1e3 * mean(values))
+        show(f"{name}_mean_ma", 1e3 * window_mean(time, values))
     least = {side: float(np.min(currents[f"quad_{side}"][inside])) for side in ("p", "n")}
     for side, value in least.items():
         show(f"quad_{side}_least_ma", 1e3 * value)
@@ -75,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"quad_current: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("quad_current", main)

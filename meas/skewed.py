@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .errors import MeasurementError
+from .errors import MeasurementError, command
 from .post import header_and_netlist, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,8 +98,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        print(f"skewed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("skewed", main, sys.argv[1:])

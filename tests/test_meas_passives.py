@@ -1,17 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from meas.errors import MeasurementError
 from meas.passives import OTHER_SIDES, corner_side, figures, swapped_header
 
-HEADER = """* ss_cold
-.lib /kit/models/cornerMOSlv.lib mos_ss
-.lib /kit/models/cornerMOShv.lib mos_ss
-.lib /kit/models/cornerRES.lib res_wcs
-.lib /kit/models/cornerCAP.lib cap_wcs
-.lib /kit/models/cornerHBT.lib hbt_wcs
-.temp -20
-.param vdd=1.14
-"""
+# a corner header as signoff writes it, with the kit path shortened
+HEADER = (Path(__file__).parent / "cases" / "header_ss_cold.spice").read_text()
 
 
 def test_all_three_passive_sections_move_and_nothing_else():

@@ -1,17 +1,13 @@
+from pathlib import Path
+
 import pytest
 
 from meas.errors import MeasurementError
 from meas import skewed
 from meas.skewed import deck_text, skewed_header
 
-HEADER = """* ss_cold
-.lib /kit/models/cornerMOSlv.lib mos_ss
-.lib /kit/models/cornerMOShv.lib mos_ss
-.lib /kit/models/cornerRES.lib res_wcs
-.lib /kit/models/cornerCAP.lib cap_wcs
-.temp -20
-.param vdd=1.14
-"""
+# a corner header as signoff writes it, with the kit path shortened
+HEADER = (Path(__file__).parent / "cases" / "header_ss_cold.spice").read_text()
 
 
 def test_both_mos_sections_are_swapped_and_nothing_else():

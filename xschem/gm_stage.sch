@@ -77,6 +77,7 @@ C {lab_pin.sym} 1420 170 0 0 {name=l33 lab=ifn}
 C {lab_pin.sym} 1380 200 0 0 {name=l34 lab=nb_ls}
 C {lab_pin.sym} 1420 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l36 lab=vss}
+T {matches M13} 1440 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rsil.sym} 1000 -400 0 0 {name=RG1 w=1e-6 l=21e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -430 0 0 {name=l37 lab=fgp}

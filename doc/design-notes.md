@@ -134,8 +134,13 @@ each corner) runs the carrier command's calibration and then transients at the n
 two neighbours, first with every draw on and then with one group's draws off. It prints the
 carrier at the load and in the switches' own currents, and splits the null code's carrier into a
 part in phase with one DAC step and a part in quadrature. The figures below are from that target
-on the circuit as committed (the coupling and bias groups were run by the same command with
-CARRIER_STUDY_GROUPS=coupling,bias after a fix to the group selection).
+on the circuit before the DAC mirror change (the coupling and bias groups were run by the same
+command with CARRIER_STUDY_GROUPS=coupling,bias after a fix to the group selection). The mirror
+change added devices to bias, which re-deals the draws (below), so sample 9 is now another draw:
+run again with every group on after the review mends below (`CARRIER_STUDY_SEEDS=9
+CARRIER_STUDY_GROUPS=all_on signoff sim studies/carrier.toml carrier_study --corner tt`, schematic
+leaves), it read -34.2 dBc at the load, -0.61 steps in phase and -43.3 dBc in quadrature. The
+groups were not run again on that draw.
 
 | Group off | tt load (dBc) | tt in phase (steps) | tt quadrature (dBc) | ss_cold load (dBc) | ff_hot load (dBc) |
 |---|---|---|---|---|---|
@@ -158,6 +163,11 @@ than in calibration and ripples at twice the LO, so the tails' balance moves awa
 null set, and their 2 f_LO currents differ. The followers, which the plan suspected, move the
 carrier by under 2 dB. The switch groups matter in other samples (the first run of the study,
 before the gate stop, found the quad and M1/M2 groups each near -40 dBc in quadrature).
+
+The trim DAC and coupling rows equal the all-on row to the printed digits. The group selection
+does reach them: on the sign-off netlist it switches off 25 devices of trim_dac and 8 of
+ac_coupling (checked by calling the study's selection on that netlist, not by a new study run),
+so in this sample their draws move the carrier by less than the table's 0.1 dB.
 
 The kit draws no random numbers for an instance with mm_ok=0, so every later instance receives
 another draw and the sample changes (a one-off deck with three devices showed it). The study
@@ -365,6 +375,24 @@ now keeps stderr in its own file.
 **Compression beyond the sweep.** At tt the gain moves by less than 0.2 dB up to -10 dBm, so the
 1 dB point lies above the sweep. The p1db bench then reports -10 dBm as a lower bound and says so
 (ip1db_lower_bound = 1).
+
+## Review of the carrier, layout and bench-time changes
+
+A read of the whole change since the first issue's last commit found these, mended in one commit:
+- **M14 lost its size reason.** Removing the estimated wire loads from gm_stage also took the
+  "matches M13" note beside M14, one line below them. It is back; the netlist is unchanged.
+- **A design-review row named figures no bench prints any more.** Row 1 said conversion and p1db
+  print the M1 and quad currents. Those probes went when the core was drawn (its devices are
+  renumbered a finger each), and quad_current now prints them summed over the fingers. The row
+  says so.
+- **Copies in the command benches.** carrier, quad_current and the carrier study each averaged
+  over the FFT window and checked the IF common-mode shift with code of their own, carrier read
+  the supply and the netlist from the environment directly, and five modules ended in the same
+  five-line error handler. They now use meas.post's window_mean, check_settled, tones_at,
+  supply_volts and header_and_netlist, and one handler, meas.errors.command. The window mean
+  brings its own check (at least 100 points in the window), which the copies lacked. The
+  quad_current bench's shift figure is now named if_cm_shift_16dbm_mv, as check_settled names it.
+  Two tests that each held the same corner header now read it from tests/cases.
 
 ## Kit checks
 
