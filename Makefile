@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem; keep it inside the build so an empty HOME works
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists deps test sim typical crossings carrier-study clean
+.PHONY: all netlists deps model test sim typical crossings carrier-study clean
 
 all: typical
 
@@ -30,16 +30,19 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	grep -q '^\*\*\.subckt $* ' $@
 
-# core layout, its picture, and the core netlist with its three leaves for LVS
+# the Verilog-A model, compiled for ngspice's OSDI interface
+MODEL := build/model/mixer.osdi
+model: $(MODEL)
+
+$(MODEL): model/mixer.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# core layout, and the core netlist with its three leaves for LVS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYER_PROPS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout layout-plot
+.PHONY: layout plots gain-sweep
 layout: build/layout/core.gds build/netlist/core.spice
-
-# the committed plot of the drawn core, remade by hand after a layout change
-layout-plot: doc/core_layout.png
 
 build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
@@ -50,27 +53,27 @@ build/layout/core.gds: layout/core.tcl
 build/netlist/core.spice: spice/core.spice build/netlist/gm_stage.spice build/netlist/injection.spice build/netlist/quad.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
-doc/core_layout.png: build/layout/core.gds
-	$(KLAYOUT_PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1], 0); \
-	  view.load_layer_props(sys.argv[3]); view.set_config("text-visible", "false"); view.max_hier(); view.zoom_fit(); \
-	  view.save_image(sys.argv[2], 900, 900)' $< $@ $(LAYER_PROPS)
+# the committed plots, the layout picture and the results tables of README.md and doc/datasheet.md,
+# from the last whole run and doc/gain_sweep.txt
+plots: deps layout
+	$(PYTHON) doc/plots.py
 
 # the whole mixer at typical: gain, power and carrier at the middle code, then the IF match
-typical: deps netlists layout
+typical: deps netlists layout model
 	signoff sim $(CONFIG) conversion --corner tt
 	signoff sim $(CONFIG) s11 --corner tt
 
-sim: deps netlists layout
+sim: deps netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: deps netlists layout
+test: deps netlists layout model
 	$(PYTHON) -m pytest -q
 
 # once-off runs outside CI, recorded in doc/design-notes.md
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := s11 gm_flat loop cm_loop dac_range startup noise quad_current conversion p1db
 
-crossings: deps netlists layout
+crossings: deps netlists layout model
 	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
 
 # mismatch groups switched off one at a time on the samples named in CARRIER_STUDY_SEEDS
@@ -78,6 +81,38 @@ CARRIER_STUDY_SEEDS ?= 9
 carrier-study: deps netlists
 	CARRIER_STUDY_SEEDS=$(CARRIER_STUDY_SEEDS) signoff sim studies/carrier.toml carrier_study \
 	  --corner tt,ss_cold,ff_hot --out build/carrier-study
+
+# runs on the model fitted at tt, written to doc/two-tone.txt, doc/multitone.txt and doc/compression.txt.
+# Every one fits the model afresh, so that its figures follow the model as it stands.
+.PHONY: model-fit two-tone multitone compression
+model-fit: deps netlists layout model
+	signoff sim $(CONFIG) model --corner tt --out build/model-runs/fit
+
+two-tone: model-fit
+	$(PYTHON) -m meas.model_runs two-tone
+
+multitone: model-fit
+	$(PYTHON) -m meas.model_runs multitone
+
+# and the compression sweep carried past 1 dB, once on the transistors with the extracted core
+compression: model-fit
+	signoff sim studies/compression.toml p1db_full --corner tt --out build/compression
+	$(PYTHON) -m meas.model_runs compression
+
+# USB gain over the output band, extracted core, written to doc/gain_sweep.txt
+SWEEP_LO := 5.5g 5.75g 6g 6.25g 6.5g 6.75g 7g 7.25g 7.5g 7.75g 8g
+
+# the conversion deck with the sweep's LO list; it moves two levels down, so its includes do too
+build/study/gain_sweep.sp: benches/conversion.sp
+	mkdir -p build/study
+	sed -e '1s/.*/* gain_sweep: USB gain from 6.0 to 8.5 GHz output, IF 500 MHz at -20 dBm, LO 500 MHz below/' \
+	  -e 's#^\.include \.\./#.include ../../#' -e 's#^\.include ports\.inc#.include ../../benches/ports.inc#' \
+	  -e 's/^foreach flo .*/foreach flo $(SWEEP_LO)/' $< > $@
+	grep -q '^foreach flo $(SWEEP_LO)$$' $@
+
+gain-sweep: deps netlists layout model build/study/gain_sweep.sp
+	signoff sim studies/gain_sweep.toml gain_sweep --corner tt,ss_cold,ff_hot --out build/gain-sweep -j 2
+	$(PYTHON) doc/plots.py gain-sweep
 
 clean:
 	rm -rf build

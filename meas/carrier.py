@@ -171,6 +171,11 @@ def null_code(log_text):
         if int(code) in swings:
             raise MeasurementError(f"code {code} was calibrated twice")
         swings[int(code)] = float(high) - float(low)
+    return null_of_swings(swings)
+
+
+def null_of_swings(swings):
+    """As null_code, from the swings by code."""
     if 0 not in swings or 31 not in swings:
         raise MeasurementError("no calibration swing at both ends of the code range")
     codes = sorted(swings)

@@ -131,6 +131,28 @@ def conversion():
     show("usb_gain_min_db", min(gains.values()))
 
 
+def sweep_lo_list(folder):
+    """The LO frequencies of the gain sweep, as the deck's foreach line gives them (5.75g and so on)."""
+    for line in (folder / "run.sp").read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == ["foreach", "flo"] and len(words) > 2:
+            return words[2:]
+    raise MeasurementError(f"{folder / 'run.sp'}: no foreach flo line")
+
+
+def gain_sweep():
+    folder = run_folder()
+    available = if_available_dbm()
+    cm_off = cm_off_volts(folder)
+    for name in sweep_lo_list(folder):
+        f_lo = float(name.rstrip("g")) * 1e9
+        output_mhz = round((f_lo + IF_HZ) / 1e6)
+        record = raw.read(folder / f"conversion_{name}.raw")
+        time, plot, mean = operating_point(record)
+        check_settled(mean, cm_off, f"{output_mhz}mhz")
+        show(f"usb_gain_{output_mhz}mhz_db", tones_at(time, plot, f_lo).upper_dbm - available)
+
+
 def p1db():
     folder = run_folder()
     base = if_available_dbm()
@@ -173,7 +195,8 @@ def s11():
 
 def loop_margin(stem):
     folder = run_folder()
-    names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)")}[stem]
+    names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)"),
+             "dac_loop": ("v(nb_mnd)", "v(nb_dac)", "i(vdacloop)")}[stem]
     forward, returned, branch = names
     voltage = raw.read(folder / f"{stem}_voltage.raw").plot("ac")
     current = raw.read(folder / f"{stem}_current.raw").plot("ac")
@@ -188,12 +211,12 @@ def loop_margin(stem):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m meas.post conversion|p1db|s11|loop|cm_loop")
+        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop|dac_loop")
     what = argv[1]
-    if what in ("loop", "cm_loop"):
+    if what in ("loop", "cm_loop", "dac_loop"):
         loop_margin(what)
     else:
-        {"conversion": conversion, "p1db": p1db, "s11": s11}[what]()
+        {"conversion": conversion, "gain_sweep": gain_sweep, "p1db": p1db, "s11": s11}[what]()
 
 
 if __name__ == "__main__":

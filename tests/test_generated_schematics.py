@@ -11,8 +11,3 @@ XSCHEM = Path(__file__).resolve().parent.parent / "xschem"
 def test_schematic_matches_its_script(cell):
     written = subprocess.run([sys.executable, str(XSCHEM / f"{cell}.py")], capture_output=True, text=True, check=True)
     assert written.stdout.strip() == (XSCHEM / f"{cell}.sch").read_text().strip()
-
-
-def test_bias_schematic_matches_its_script(tmp_path):
-    subprocess.run([sys.executable, str(XSCHEM / "bias.py"), str(tmp_path / "bias.sch")], check=True)
-    assert (tmp_path / "bias.sch").read_text().strip() == (XSCHEM / "bias.sch").read_text().strip()

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/bias.py; edit the script, not this file} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=ifp}
@@ -13,11 +12,12 @@ C {iopin.sym} -400 -520 0 0 {name=p5 lab=pb_fb}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=pb_inj}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=nb_ls}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=nb_dac}
-C {iopin.sym} -400 -440 0 0 {name=p9 lab=vlo_p}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=vlo_n}
-C {iopin.sym} -400 -400 0 0 {name=p11 lab=vcm_if}
-C {iopin.sym} -400 -380 0 0 {name=p12 lab=cal_en}
-C {iopin.sym} -400 -360 0 0 {name=p13 lab=cal_dir}
+C {iopin.sym} -400 -440 0 0 {name=p9 lab=nb_mnd}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=vlo_p}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=vlo_n}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=vcm_if}
+C {iopin.sym} -400 -360 0 0 {name=p13 lab=cal_en}
+C {iopin.sym} -400 -340 0 0 {name=p14 lab=cal_dir}
 T {constant-gm reference} 0 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nbias}
@@ -204,10 +204,10 @@ C {lab_pin.sym} 920 1900 0 1 {name=l112 lab=vss}
 T {copy of the four-unit steering switch, on: MND's drain sits as far below ydac as a unit's below d1} 840 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MND l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1870 0 1 {name=l113 lab=xdac}
-C {lab_pin.sym} 1180 1900 0 0 {name=l114 lab=nb_dac}
+C {lab_pin.sym} 1180 1900 0 0 {name=l114 lab=nb_mnd}
 C {lab_pin.sym} 1220 1930 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 1900 0 1 {name=l116 lab=vss}
-T {four dac units, 4 x 15 uA; its gate is set by MT1 to MT5, not by a diode} 1140 1950 0 0 0.2 0.2 {}
+T {four dac units, 4 x 15 uA; its gate is set by MT1 to MT5, not by a diode; its own port nb_mnd, joined to nb_dac in the mixer, so the dac_loop bench can break the loop there} 1140 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=MT5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1870 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1480 1900 0 0 {name=l118 lab=pbias}

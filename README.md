@@ -24,7 +24,7 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 | gm_stage | xschem/gm_stage.sch | M1/M2, followers M9/M10 in their own n-wells with 150 ohm gate stops RG, their sources M11/M12, RF, level-shift sinks M13/M14 |
 | injection | xschem/injection.sch | M7/M8, 1.5 mA a side into the M1 drains |
 | quad | xschem/quad.sch | switches M3-M6, rsil loads |
-| bias | xschem/bias.sch (written by xschem/bias.py) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, quad share of vdd/8 across rsil, control that holds the replica M1 drain at vdd/4 through the level shift, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil and rppd, mirrored by a device whose drain an amplifier holds at the d1 level |
+| bias | xschem/bias.sch (the source, edited in xschem; first typed out by a script) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, quad share of vdd/8 across rsil, control that holds the replica M1 drain at vdd/4 through the level shift, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil and rppd, mirrored by a device whose drain an amplifier holds at the d1 level |
 | trim_dac | xschem/trim_dac.sch (written by xschem/trim_dac.py) | 5-bit offset-binary current DAC steered to d1p or d1n |
 | ac_coupling | xschem/ac_coupling.sch (written by xschem/ac_coupling.py) | MIM coupling of LO and RF, LO gate bias and its bypass |
 | core | spice/core.spice, drawn by layout/core.tcl | gm_stage, injection and quad, the drawn and extracted part |
@@ -46,48 +46,59 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 
 Every figure below is from one whole run of `signoff run signoff/mixer.toml` on the circuit as
 committed, over the three corners of the limits file: tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C,
-worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). Each row simulates the core
-(gm_stage, injection, quad) as extracted from its layout, wiring capacitance included, with bias,
-trim_dac and ac_coupling from their schematic netlists; no figure is from the model, which is not
-built yet. The worst figure of each row is given with the corner where it fell. Rows marked own are
-the project's own; the open rows are listed in signoff/pending with their reasons.
+worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). Each row marked extracted
+simulates the core (gm_stage, injection, quad) as extracted from its layout, wiring capacitance
+included, with bias, trim_dac and ac_coupling from their schematic netlists, and each row marked
+model simulates the fitted Verilog-A model. Each corner's column holds the worst figure there, with
+the mismatch sample or DAC common-mode setting where it fell. Rows marked own are the project's
+own, and the open rows are listed in signoff/pending with their reasons. `make plots` writes this
+table from the run's build/signoff/mixer/spec/values.csv, with the same table in doc/results.md and
+in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| if_s11 | at most -10 dB | -14.02 dB | ss_cold | met, extracted core |
-| usb_gain | at least -8 dB | -5.48 dB | ff_hot, 5.5 GHz LO (6.0 GHz output) | met, extracted core |
-| gm_flatness | at most 1.5 dB | 0.024 dB | ff_hot | met |
-| carrier_trimmed | at least 35 dBc | 37.18 dBc | ss_cold sample 7; all 30 samples at 35 or more | met |
-| ip1db | at least -16 dBm | -10 dBm or better | all three | met; no 1 dB loss up to the end of the sweep at -10 dBm |
-| dc_power | at most 20 mW | 17.01 mW | tt | met; the specification sets it at typical (20.996 mW at ff_hot, 14.02 mW at ss_cold, printed by conversion) |
-| bias_startup | at most 5 % | 0.0023 % | ss_cold | met |
-| function_tt | at least -8 dB | -4.44 dB | tt | met |
-| function | at least -8 dB | -4.73 dB | ff_hot | met |
-| fb_stability | at least 45 deg | 116.5 deg | ff_hot | met |
-| cm_stability | at least 45 deg | 79.8 deg | ff_hot | met |
-| model_agreement | at most 1 dB | none | | not built, listed in signoff/pending |
-| dac_step (own) | at most 0.75 mV | 0.719 mV | ff_hot | met |
-| dac_range (own) | at least 10 mV | 10.25 mV | ss_cold | met |
-| dac_step_passives (own) | at most 0.75 mV | 0.738 mV | ff_hot with worst-case passives | met |
-| dac_range_passives (own) | at least 10 mV | 10.21 mV | ss_cold with best-case passives | met |
-| quad_current (own) | at least 0.5 mA | 0.061 mA | ss_cold (0.172 mA at tt, 0.314 mA at ff_hot) | not met, listed in signoff/pending |
-| usb_gain_dac_cm (own) | at least -8 dB | -6.19 dB | ff_hot, DAC common mode +20 mV | met |
-| ip1db_dac_cm (own) | at least -16 dBm | -10 dBm or better | all, both ends | met, as ip1db |
-| usb_gain_skewed (own) | at least -8 dB | -5.68 dB | ff_hot supply, temperature and passives | met |
-| ip1db_skewed (own) | at least -16 dBm | -10 dBm or better | all | met, as ip1db |
-| carrier_untrimmed (stretch) | none | 16.20 dBc | tt sample 1 | figure only |
-| carrier_trimmed_40 (stretch) | at least 40 dBc | 37.18 dBc | ss_cold sample 7; 12 of 30 below | missed |
-| nf_dsb (stretch) | at most 12 dB | 8.01 dB | ff_hot | met; an estimate from .noise, as the noise bench prints |
+Written by doc/plots.py from the whole run `signoff run signoff/mixer.toml` of 2026-12-25 (build/signoff/mixer), verdict SIGNOFF OPEN.
 
-The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. It took 38.5 min
-on 8 cores and 243 CPU-minutes. In that run the noise bench stopped on the KLU solver that the
-sign-off options choose; the noise deck now asks for the sparse solver, and nf_dsb above is from
-`signoff sim signoff/mixer.toml noise --corner tt,ss_cold,ff_hot` after that change. The planted fault follower_source_half (a follower bias mirror at
-half its ratio) fails if_s11 as it must (-2.40 dB at ss_cold). `signoff run signoff/core.toml`
-on the same commit gave SIGNOFF PASS: DRC clean, LVS 20 devices and 15 ports matched, the LU.b
-distance 5.95 um against 20 um, no wide-metal spacing fault, outp/outn balance 0.28 fF and net LO
-coupling 0.10 fF, and its planted fault quad_drain_swapped caught by LVS. The crossings of the
-ranges, run once outside CI, are in doc/design-notes.md.
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| if_s11 | at most -10 dB | -14.88 | -14.02 | -15.91 | extracted | met |
+| usb_gain | at least -8 dB | -5.202 | -5.113 | -5.48 | extracted | met |
+| gm_flatness | at most 1.5 dB | 0.01715 | 0.00678 | 0.02361 | extracted | met |
+| carrier_trimmed | at least 35 dBc | 37.42 (sample 8) | 37.18 (sample 7) | 37.28 (sample 8) | extracted | met |
+| ip1db | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
+| dc_power | at most 20 mW | 17.01 | not judged | not judged | extracted | met |
+| bias_startup | at most 5 % | 0.001274 | 0.002289 | 0.001022 | extracted | met |
+| function_tt | at least -8 dB | -4.436 | not judged | not judged | extracted | met |
+| function | at least -8 dB | -4.436 | -4.304 | -4.731 | extracted | met |
+| fb_stability | at least 45 deg | 120.1 | 129.1 | 116.5 | extracted | met |
+| cm_stability | at least 45 deg | 80.97 | 86.51 | 79.82 | extracted | met |
+| model_agreement | at most 1 dB | 0.3921 | 0.5249 | 0.1321 | model and extracted | met |
+| dac_loop_stability (own) | at least 45 deg | 79.36 | 81.52 | 74.9 | extracted | met |
+| dac_step (own) | at most 0.75 mV | 0.6874 | 0.6728 | 0.719 | extracted | met |
+| dac_range (own) | at least 10 mV | 10.55 | 10.25 | 11.07 | extracted | met |
+| dac_step_passives (own) | at most 0.75 mV | 0.6933 | 0.6729 | 0.7377 | extracted | met |
+| dac_range_passives (own) | at least 10 mV | 10.44 | 10.21 | 11.37 | extracted | met |
+| quad_current (own) | at least 0.5 mA | 0.1719 | 0.06103 | 0.3139 | extracted | missed, pending |
+| usb_gain_dac_cm (own) | at least -8 dB | -5.949 (dac_cm_error=0.02) | -5.944 (dac_cm_error=0.02) | -6.19 (dac_cm_error=0.02) | extracted | met |
+| ip1db_dac_cm (own) | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
+| usb_gain_skewed (own) | at least -8 dB | -5.234 | -5.168 | -5.683 | extracted | met |
+| ip1db_skewed (own) | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
+| model_gain (own) | at least -8 dB | -4.057 | -3.834 | -4.605 | model | met |
+| model_s11 (own) | at most -10 dB | -14.04 | -14.01 | -13.96 | model | met |
+| model_carrier (own) | at least 35 dBc | 37.98 | 37.75 | 37.06 | model | met |
+| carrier_untrimmed (stretch) | none | 16.2 (sample 1) | 16.26 (sample 1) | 16.39 (sample 1) | extracted | measured (stretch) |
+| carrier_trimmed_40 (stretch) | at least 40 dBc | 37.42 (sample 8) | 37.18 (sample 7) | 37.28 (sample 8) | extracted | missed (stretch), 12 of 30 samples outside |
+| nf_dsb (stretch) | at most 12 dB | 7.41 | 6.967 | 8.005 | extracted | met (stretch) |
+
+The run's verdict is SIGNOFF OPEN: everything that failed is on the pending list. It took 39.7 min
+on 8 cores and 224 CPU-minutes, while other runs shared the machine. The specification sets
+dc_power at typical alone, and the same run's conversion bench printed 14.02 mW at ss_cold and
+21.00 mW at ff_hot. Both planted circuit faults were caught: follower_source_half (a follower bias
+mirror at half its ratio) fails if_s11 (-2.40 dB at ss_cold), and dac_reference_half (the trim
+DAC's reference resistor at half its length) fails the model's carrier row (32.98 dBc at ff_hot),
+since a larger step leaves more of the offset untrimmed. `signoff run signoff/core.toml` on the
+same tree gave SIGNOFF PASS: DRC clean, LVS 20 devices and 15 ports matched, the LU.b distance
+5.95 um against 20 um, no wide-metal spacing fault, outp/outn balance 0.28 fF and net LO coupling
+0.10 fF, and its planted fault quad_drain_swapped caught by LVS. The crossings of the ranges, run
+once outside CI, are in doc/design-notes.md.
 
 ## Layout
 
@@ -97,7 +108,7 @@ the core's LVS netlist. M1/M2 sit in one row as ABBA ABBA, four units of eight f
 quad is a cross-quad in two rows (M3 M4 M6 M5 over M5 M6 M4 M3), so every switch, each output's
 pair and each d1 pair share one centroid. RL, RF and RG are mirror pairs side by side, the
 followers and the injection are mirrored about the axis, and d1p/d1n and outp/outn are routed as
-mirror images. Every port is labelled on metal. The plot below is made by `make layout-plot`.
+mirror images. Every port is labelled on metal. The plot below is made by `make plots`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -119,19 +130,42 @@ and prints the figures. Transients start with the common-mode servo at the LO co
 two short LO-on runs find, and a run fails if the IF common mode in the FFT window is more than
 2 mV from its LO-off value.
 
-Five command benches write their own decks. carrier finds each sample's trim code by bisecting the
+Six command benches write their own decks. carrier finds each sample's trim code by bisecting the
 calibration swing, then measures the carrier trimmed and at the middle code, and prints the quad's
 DC difference with the LO running in DAC steps. quad_current gives the branch currents and the
 least current of each quad half at -16 dBm. skewed_gain and skewed_p1db run conversion and p1db
 on the kit's fs and sf sections. passives runs the dac_range deck at each corner with the resistor, capacitor and HBT
-sections moved to the other side of their spread. Device currents of the extracted core are found
-by their terminals (meas/probes.py).
+sections moved to the other side of their spread. model fits the Verilog-A model from block runs
+and compares it with the transistors (below). Device currents of the extracted core are found
+by their terminals (meas/probes.py). dac_loop takes the loop gain of the trim DAC's mirror
+amplifier by double injection at MND's gate, which joins nb_dac in spice/mixer.spice for that
+reason.
 
-Two runs stay outside CI. `make crossings` runs the blocks' benches once at the crossings of the
+Several runs stay outside CI. `make crossings` runs the blocks' benches once at the crossings of the
 specification's ranges (studies/crossings.toml), and `make carrier-study` switches the mismatch of
 one device group off at a time on chosen samples (studies/carrier.toml). Their results are in
 doc/design-notes.md. `make crossings` ends in an error while a row misses there, as quad_current
-does now.
+does now. `make gain-sweep` runs the conversion deck with the LO stepped so that the output goes
+from 6.0 to 8.5 GHz in 0.25 GHz steps, at the three corners (studies/gain_sweep.toml), and writes
+doc/gain_sweep.txt. `make two-tone`, `make multitone` and `make compression` run the model (and,
+for compression, the transistors once at tt) and write doc/two-tone.txt, doc/multitone.txt and
+doc/compression.txt.
+
+## Model
+
+model/mixer.va is a Verilog-A model of the whole mixer for transmitter simulations, compiled by
+OpenVAF (`make model` writes build/model/mixer.osdi) and loaded in ngspice with `osdi` or
+`pre_osdi`. Its pins are those of `mixer` less the trim and calibration pins: the trim code is the
+parameter `code`. It is built from the circuit's parts: the IF port as the gate capacitance and RF
+to a follower that copies the tails, so that the port shows R0 in series with L0; the
+transconductor's limiting law; four quad switches with one smooth law and the tail capacitance;
+the LO and output coupling networks; the trim line and the LO feedthrough that the DC null cannot
+see. The model command bench fits every parameter from block runs on the same corner (.ac of the
+ports and tails, DC sweeps with the quad gates held, the calibration sweep over the 32 codes),
+writes them to model_parameters.json in its run folder, and compares the model with the
+transistors at 7 GHz output. doc/design-notes.md explains the fit and its limits, and
+doc/datasheet.md how to use it. The model has no noise, and its compression is a lower bound of
+the transistors' (doc/compression.txt).
 
 ## Use
 
@@ -139,15 +173,18 @@ Two commands do all the set-up on a machine with the tools below:
 
 ```
 make        # netlists from xschem, the core's layout, then the whole mixer at typical: gain, power, carrier, S11
-make test   # Python packages, netlists, layout and the tests
+make test   # Python packages, netlists, layout, the compiled model and the tests
 ```
 
-`make sim BENCH=p1db CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which calls
+`make sim BENCH=p1db CORNER=ss_cold` runs one bench at one corner. `make plots` remakes the plots
+in doc/, the layout picture and the results tables of this file, doc/results.md and the datasheet
+(doc/datasheet.md) from the last whole run and doc/gain_sweep.txt, and `make gain-sweep` (23 min
+on 2 cores) remakes doc/gain_sweep.txt. CI runs `.ci/run`, which calls
 `make test`, then `signoff run` on signoff/core.toml and signoff/mixer.toml and prints
 signoff/pending.
 
 The project needs ngspice, xschem, Magic, netgen, KLayout with a Python that has its klayout module
-(named by $PYTHON_EXE), the IHP SG13G2 kit under $PDK_ROOT, Python 3 (numpy, spicelib, pytest,
-matplotlib from PyPI) and `signoff`, the sign-off command installed on the machine. The last line
+(named by $PYTHON_EXE), OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, Python 3 (numpy, scipy, spicelib,
+pytest, matplotlib from PyPI) and `signoff`, the sign-off command installed on the machine. The last line
 of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.

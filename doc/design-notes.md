@@ -124,8 +124,14 @@ source through 1 F, the unit gates left on the amplifier side) in the dac_range 
 with the LO off, extracted core, and took the .ac loop gain: 56, 58 and 54 dB at low frequency,
 0 dB at 75, 82 and 65 MHz, and 80, 82 and 76 deg of margin at tt, ss_cold and ff_hot, falling
 monotonically above. ydac sat at 0.300, 0.285 and 0.313 V against vdd/4 of 0.300, 0.285 and 0.315 V.
-The comment now gives these figures. The loop has no bench in CI yet, so it stands in
-signoff/pending as dac_loop_bench.
+The CT comment still quotes these one-off figures. The bench dac_loop now holds the loop with
+its own row, dac_loop_stability (at least 45 deg): MND's gate has its own bias port nb_mnd, joined
+to nb_dac in the mixer subcircuit, and the bench injects between the two by Middlebrook's double
+injection, with CT, MDR and the 31 unit gates on the amplifier side. It reads 79.4, 81.5 and 74.9
+deg of margin at 67.6, 73.7 and 59.1 MHz at tt, ss_cold and ff_hot (`signoff sim
+signoff/mixer.toml dac_loop`, extracted core). The crossings lie about 10 % below the one-off's
+because its inductor break left MND's gate capacitance off the amplifier output; the voltage
+ratio alone, which leaves out the same load, crosses at 75, 83 and 65 MHz.
 
 ## Carrier and quad current on the drawn core
 
@@ -297,6 +303,8 @@ were mended after it:
 in the faults check: the patch of follower_source_half no longer applied, since a comment in its
 context in xschem/bias.py had changed. The patch was written again against the current file, with
 the same change (the pb_fb diode MPF at two fingers), and the next run caught it by if_s11.
+bias.py has since been removed: bias.sch is the source, edited in xschem, and the patch now makes
+the same change to MPF in bias.sch.
 
 **Device currents on the extracted core.** Its devices are renumbered, one a finger, so benches
 that need a branch current (quad_current, carrier) find the fingers by their terminals in the
@@ -393,6 +401,69 @@ A read of the whole change since the first issue's last commit found these, mend
   brings its own check (at least 100 points in the window), which the copies lacked. The
   quad_current bench's shift figure is now named if_cm_shift_16dbm_mv, as check_settled names it.
   Two tests that each held the same corner header now read it from tests/cases.
+
+## Verilog-A model
+
+The model (model/mixer.va) is built from the circuit's own parts, each fitted by model/fit.py from
+a block run that the model bench makes at the same corner on the extracted core:
+- the IF port: the gate capacitance cin at each pin and the feedback resistor rf to a follower that
+  copies half the tails' difference with gain afb and lag tfb. rf and cin come from an .ac of the
+  port with the tails held at AC ground, afb and tfb from the same .ac with the tails free. The
+  loop then gives the port its R0 and L0, which the bench also fits and prints;
+- the transconductor: the tails' difference against the IF pins' difference, imax tanh(gm v /
+  imax + b3 v^3), from a DC sweep with the quad gates held fully steered, and the tails' common
+  rise k2 v^2;
+- the quad: four switches with one law, beta q^2 / (1 + theta q) with q a softplus of the gate
+  voltage less (1 + eta) times the source's and vt, fitted to the load currents of three DC
+  sweeps (IF, gate difference and gate common mode), and the tail capacitance ctail from an .ac
+  of the tails;
+- the LO network (clo, cgate, rbias) and the output network (rl, cout, cc, crf) from .ac runs;
+- the trim line ioff + (code - 16) istep from the calibration sweep over the 32 codes, and the
+  LO feedthrough gft, cft that the DC null cannot see, from the carrier left at the null code in
+  the transistor run.
+
+It leaves out noise, the LO and IF common-mode servos (the LO common mode is held at its LO-off
+value), the trim DAC's step errors and the calibration pins. Its parameters hold at one corner.
+
+**Attempt 1: switch law without body effect.** The quad fit left 32.6 % of the largest load
+current at tt. The sweeps move d1 from 0.1 to 1.1 V, so the threshold moves with the source
+(body effect), and the points where a load drops far put its switch in triode. The law gained
+eta, and the fit takes only points where both loads drop less than 0.45 V (supply-relative, since
+a fixed 0.75 V floor failed at ff_hot's 1.26 V supply with 5.7 % left).
+
+**Attempt 2: the port as R0 in series with L0.** With R0 and L0 fitted from the .ac, the model
+read 0.89 and 1.14 dB above the transistors at tt and ss_cold. Probing both runs at tt showed
+where: the LO at the gates agreed within 0.07 dB, but the IF pins' difference was 52.2 mV in the
+model and 50.1 mV in the transistors. With the LO running the tails see the switching quad, and
+the follower loop that makes R0 lowers the port's impedance. A fixed R0 cannot follow that.
+
+**Attempt 3 (kept): the follower loop in the model.** The port is cin and rf to a follower that
+copies the model's own tails, so the loop sees the switched quad as the transistors do. The model
+bench gave 0.39, 0.52 and 0.13 dB of gain difference at tt, ss_cold and ff_hot, and model S11 of
+-14.04, -14.01 and -13.96 dB (`signoff sim signoff/mixer.toml model`, extracted core). Two
+differences remain that partly cancel, so the agreement is not yet explained part by part. The
+static transconductance at tt is 32.5 mS, while the quad's differential current per volt at the
+pins reads 28.0 mS in the transistors at -16 dBm with the LO running (quad_current's run). And
+the model's tails sit at 0.40 V with the LO running against 0.32 V in the transistors, since the
+model has no servo to pull its LO common mode down.
+
+**A planted fault for the model.** Loads at half their length (42.5 um in both views) was tried
+first: at tt the model's gain fell only to -6.10 dB, since at 7 GHz the load is mostly the coupling
+and the balun, so the model's gain row would not see it. The fault kept, dac_reference_half, draws
+the trim DAC's RDACP at half its length: the step rises by 55 % (istep 21.6 to 33.4 uA at tt), the
+code that the DC null picks leaves half a larger step, and the model's carrier falls to 33.7 dBc at
+tt (one-off `signoff sim` on a patched copy) and 32.98 dBc at ff_hot in the whole run.
+
+**Compression of the model against the transistors.** `make compression` carried the IF power on
+until the 1 dB point: -9.98 dBm on the model fitted at tt, -4.44 dBm on the transistors with the
+extracted core (doc/compression.txt). The model is 5.5 dB pessimistic. Its limit comes from the
+transfer sweep with the gates steered, where one load carries a whole tail, and a 6 mA tail
+difference drops the load to 0.4 V and pushes the on switch and M1 into triode. With the LO
+running the current is split between both loads and that limit is never reached. A transfer
+sweep with the gates at the LO common mode, its tails read through the switch law, moved the
+model's 1 dB point to about -8.5 dBm but raised the gain difference at tt to 1.01 dB (one-off fit
+on the same block runs), so it was not kept. The model's compression stays a lower bound of the
+transistors', as the datasheet says.
 
 ## Kit checks
 

@@ -1,0 +1,322 @@
+# Wideband up-conversion mixer for MB-OFDM UWB: datasheet
+
+The mixer is hard IP for the transmit path of an MB-OFDM UWB radio in IHP SG13G2. It takes the
+10 to 510 MHz differential baseband straight from the transmitter's DAC, DC-coupled and with no
+matching network, and moves it to 6 to 8.5 GHz in a double-balanced Gilbert quad. The output
+drives an off-chip balun into 100 ohm, the LO comes from a 100 ohm differential source at -3 dBm
+available, and a 5-bit trim DAC nulls the carrier. The mixer runs from 1.2 V on the kit's sg13_lv
+devices.
+
+```mermaid
+flowchart LR
+    IF["ifp, ifn<br/>from the DAC"] --> GM["Feedback transconductor<br/>M1/M2, followers M9/M10, RF"]
+    GM -- "d1p, d1n" --> QUAD["Switching quad M3-M6<br/>rsil loads RL"]
+    INJ["PMOS current injection<br/>M7/M8"] -- "d1p, d1n" --> QUAD
+    DAC["5-bit trim DAC"] -- "d1p, d1n" --> QUAD
+    CODE["t4..t0"] --> DAC
+    QUAD -- "outp, outn" --> RFC["Coupling capacitors<br/>(RF)"]
+    RFC --> RF["rfp, rfn<br/>to the balun"]
+    LO["lop, lon"] --> LOC["Coupling capacitors<br/>and LO gate bias"]
+    LOC -- "lgp, lgn" --> QUAD
+    BIAS["Constant-gm bias with start-up<br/>1:8 replica, LO/IF common-mode servo"]
+    BIAS -- "pb_fb, nb_ls" --> GM
+    BIAS -- "pb_inj" --> INJ
+    BIAS -- "nb_dac" --> DAC
+    BIAS -- "vlo_p, vlo_n" --> LOC
+    BIAS --> VCM["vcm_if<br/>to the DAC"]
+```
+
+The IF port is matched by feedback, not by a resistor. Each transconductor device (M1, M2) has a
+PMOS source follower that feeds its drain back to the IF pin through RF, so the pin looks like
+R0 = (1/gm9 + RF) / (1 + A) in series with a small inductance, where A is the loop gain from the pin
+to the follower source. The PMOS injection adds 1.5 mA a side at the M1 drains, so the
+transconductor runs at more current than the quad and its loads carry. The bias cell holds the
+reference, its start-up, the mirrors and a 1:8 replica of the input stage that sets vcm_if for the
+DAC. Its common-mode servo keeps the IF pins at that level with the LO running by moving the quad's
+LO common mode. The trim DAC steers a binary-weighted current into d1p or d1n to cancel the offset
+that lets the LO leak to the output.
+
+## Pins
+
+Pins are listed in the order of the subcircuit `mixer` (spice/mixer.spice).
+
+| Pin | Direction | Function |
+|---|---|---|
+| ifp, ifn | in | IF, 100 ohm differential, DC-coupled from the DAC |
+| vcm_if | out | IF common mode for the DAC's output stage, which must hold its common mode within +/-20 mV of it |
+| lop, lon | in | LO, -3 dBm available from 100 ohm differential, AC-coupled on chip |
+| rfp, rfn | out | RF to the balun, AC-coupled on chip |
+| t4..t0 | in | trim code, offset binary, 16 is the middle code |
+| cal_en, cal_dir | in | calibration: cal_en high pulls vlo_p (cal_dir low) or vlo_n (cal_dir high) 0.4 V down so the quad steers one way, low in normal use |
+| vdd | supply | 1.2 V +/-5 % |
+| vss | supply | ground |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.2 V +/-5 % (1.14 to 1.26 V) |
+| Temperature | -20 to 85 C |
+| IF | 10 to 510 MHz, -20 dBm available for the gain rows |
+| Output | 6 to 8.5 GHz, into 100 ohm through the balun below |
+| LO | -3 dBm available from 100 ohm differential |
+| DAC common mode | vcm_if +/-20 mV |
+
+The rows are judged at the three corners of signoff/mixer.limits.toml, apart from dc_power and
+function_tt, which the specification sets at tt alone. The resistor, capacitor and HBT sections
+follow the transistors, so the slow corner has high rsil and MIM values and the fast corner low
+ones.
+
+| Corner | MOS | Supply | Temperature | Resistors | Capacitors | HBT |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical | typical | typical |
+| ss_cold | ss | 1.14 V | -20 C | wcs | wcs | wcs |
+| ff_hot | ff | 1.26 V | 85 C | bcs | bcs | bcs |
+
+## Results
+
+The table is written by `make plots` (doc/plots.py) from the last whole run, the same table as in
+README.md and doc/results.md. Each corner's column holds the worst figure at that corner, with the
+mismatch sample or the DAC common-mode setting where it fell. The Netlist column says what was
+simulated.
+
+| Netlist | Simulated |
+|---|---|
+| extracted | the core (gm_stage, injection and quad) as extracted from its layout, wiring capacitance included, with bias, trim_dac and ac_coupling from their schematic netlists |
+| model | the fitted Verilog-A model, with the parameters that the model bench fitted at that corner |
+| model and extracted | the model against the extracted core |
+
+A 1 dB compression point of "-10 or better" means the gain had not fallen by 1 dB at -10 dBm, the
+top of the p1db sweep. Rows marked pending are listed in signoff/pending with their reasons, and a
+row that reads "not in this run" was added to the configuration after the run.
+
+Written by doc/plots.py from the whole run `signoff run signoff/mixer.toml` of 2026-12-25 (build/signoff/mixer), verdict SIGNOFF OPEN.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| if_s11 | at most -10 dB | -14.88 | -14.02 | -15.91 | extracted | met |
+| usb_gain | at least -8 dB | -5.202 | -5.113 | -5.48 | extracted | met |
+| gm_flatness | at most 1.5 dB | 0.01715 | 0.00678 | 0.02361 | extracted | met |
+| carrier_trimmed | at least 35 dBc | 37.42 (sample 8) | 37.18 (sample 7) | 37.28 (sample 8) | extracted | met |
+| ip1db | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
+| dc_power | at most 20 mW | 17.01 | not judged | not judged | extracted | met |
+| bias_startup | at most 5 % | 0.001274 | 0.002289 | 0.001022 | extracted | met |
+| function_tt | at least -8 dB | -4.436 | not judged | not judged | extracted | met |
+| function | at least -8 dB | -4.436 | -4.304 | -4.731 | extracted | met |
+| fb_stability | at least 45 deg | 120.1 | 129.1 | 116.5 | extracted | met |
+| cm_stability | at least 45 deg | 80.97 | 86.51 | 79.82 | extracted | met |
+| model_agreement | at most 1 dB | 0.3921 | 0.5249 | 0.1321 | model and extracted | met |
+| dac_loop_stability (own) | at least 45 deg | 79.36 | 81.52 | 74.9 | extracted | met |
+| dac_step (own) | at most 0.75 mV | 0.6874 | 0.6728 | 0.719 | extracted | met |
+| dac_range (own) | at least 10 mV | 10.55 | 10.25 | 11.07 | extracted | met |
+| dac_step_passives (own) | at most 0.75 mV | 0.6933 | 0.6729 | 0.7377 | extracted | met |
+| dac_range_passives (own) | at least 10 mV | 10.44 | 10.21 | 11.37 | extracted | met |
+| quad_current (own) | at least 0.5 mA | 0.1719 | 0.06103 | 0.3139 | extracted | missed, pending |
+| usb_gain_dac_cm (own) | at least -8 dB | -5.949 (dac_cm_error=0.02) | -5.944 (dac_cm_error=0.02) | -6.19 (dac_cm_error=0.02) | extracted | met |
+| ip1db_dac_cm (own) | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
+| usb_gain_skewed (own) | at least -8 dB | -5.234 | -5.168 | -5.683 | extracted | met |
+| ip1db_skewed (own) | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
+| model_gain (own) | at least -8 dB | -4.057 | -3.834 | -4.605 | model | met |
+| model_s11 (own) | at most -10 dB | -14.04 | -14.01 | -13.96 | model | met |
+| model_carrier (own) | at least 35 dBc | 37.98 | 37.75 | 37.06 | model | met |
+| carrier_untrimmed (stretch) | none | 16.2 (sample 1) | 16.26 (sample 1) | 16.39 (sample 1) | extracted | measured (stretch) |
+| carrier_trimmed_40 (stretch) | at least 40 dBc | 37.42 (sample 8) | 37.18 (sample 7) | 37.28 (sample 8) | extracted | missed (stretch), 12 of 30 samples outside |
+| nf_dsb (stretch) | at most 12 dB | 7.41 | 6.967 | 8.005 | extracted | met (stretch) |
+
+## Plots
+
+The plots are made by `make plots` from the whole run above, except the gain sweep, which has a run
+of its own. The line under each plot names its run, the date and the netlist.
+
+![IF S11 against frequency](if_s11.png)
+
+*IF S11 against frequency at the three corners, from the s11 bench of the whole run
+(`signoff run signoff/mixer.toml`, extracted core). The S11 is referred to 100 ohm differential, the
+baseband is shaded and the -10 dB limit is dashed.*
+
+![USB gain against output frequency](usb_gain.png)
+
+*USB gain against output frequency at the three corners, with the LO 500 MHz below the output, IF
+500 MHz at -20 dBm available and LO -3 dBm, from `make gain-sweep` (extracted core). The figures
+are in [gain_sweep.txt](gain_sweep.txt), and the -8 dB limit is dashed.*
+
+In the sweep of 2026-12-25 the gain rises with frequency at every corner, by about 1.5 dB from 6.0 to
+8.5 GHz, and is lowest at ff_hot and 6.0 GHz (-5.48 dB). Its ends and its 7 GHz point agree with the
+conversion bench of the whole run to 0.001 dB (`make gain-sweep` and `signoff run
+signoff/mixer.toml`, both extracted core).
+
+![Gain against available IF power](compression.png)
+
+*USB gain at 7 GHz output against available IF power, from the p1db bench of the whole run
+(`signoff run signoff/mixer.toml`, extracted core), and the model's curve fitted at tt from
+doc/compression.txt (`make compression`).*
+
+The p1db bench stops at -10 dBm, where no corner has lost 1 dB. `make compression` carries the
+sweep on at tt: the transistors (extracted core) reach their 1 dB point at -4.44 dBm, and the
+model at -9.98 dBm. The model compresses 5.5 dB early, so its compression is a lower bound of the
+circuit's. doc/design-notes.md gives the reason.
+
+![Carrier suppression before and after trim](carrier.png)
+
+*Carrier suppression of the 10 mismatch samples at each corner, at the middle code 16 (open) and
+at the code that the trim search found (filled), from the carrier bench of the whole run
+(`signoff run signoff/mixer.toml`, extracted core). The 35 dBc limit is dashed.*
+
+![Core layout](core_layout.png)
+
+*The drawn core (gm_stage, injection and quad), 80.8 x 139.9 um, from build/layout/core.gds
+(`make layout`).*
+
+## Test fixture
+
+Every bench drives the mixer through benches/ports.inc. The balun is the same at every corner.
+
+| Balun element | Value |
+|---|---|
+| Primary winding, rfp to rfn | 3 nH with 17.08 ohm in series |
+| Secondary winding, rfout to ground | 3 nH with 17.08 ohm in series |
+| Winding Q at 7.25 GHz | 8 |
+| Coupling factor k | 0.8 |
+| Load at rfout | 100 ohm |
+| DC return of rfp and rfn to ground | 1 Mohm each |
+
+The sources are sines with their EMF and source resistance given a side, in antiphase.
+
+| Source | EMF a side | Resistance a side | Available power | Common mode |
+|---|---|---|---|---|
+| IF (the DAC) | 44.7 mV peak | 50 ohm | -20 dBm into 100 ohm differential | vcm_if through an ideal buffer, plus the buffer's error dac_cm_error |
+| LO | 0.316 V peak | 50 ohm | -3 dBm into 100 ohm differential | 0 V, since the LO is AC-coupled on chip |
+
+The DAC's common mode is a unity-gain buffer of vcm_if. The error source dac_cm_error in series with
+it is 0 in the plain rows and +/-20 mV, the DAC's stated tolerance, in usb_gain_dac_cm and
+ip1db_dac_cm. The code and calibration pins are driven at static CMOS levels through 1 kohm.
+
+## Noise figure
+
+The row nf_dsb is an estimate, because ngspice has no periodic noise analysis. The noise bench
+(benches/noise.sp) turns the LO and the IF off and sets cal_en with cal_dir high, so the quad is
+held steered to one side and the stage works as an amplifier at the IF. A .noise run at 500 MHz
+gives the noise voltage between the quad outputs (outp, outn). An .ac run at the same frequency
+gives the gain from the IF sources, from which the output noise of the two 50 ohm source resistors
+at 290 K is found. Their ratio is the noise figure of the steered stage. We add 0.91 dB
+(10 log10(pi^2/8)) for an ideal commutating quad, which passes white noise at full power but only
+2/pi of the signal amplitude into each sideband, and the sum is nf_dsb.
+
+The whole run gave 7.41, 6.97 and 8.01 dB at tt, ss_cold and ff_hot (extracted core), against
+the stretch limit of 12 dB.
+
+The estimate leaves out:
+- noise that the switching quad folds down from around the LO's odd harmonics where the
+  transconductor's noise is not white, since the 0.91 dB assumes that it is
+- the switches' own noise near the LO zero crossings, when both switches of a pair conduct, and the
+  noise of the LO gate bias that reaches the output then
+- the RF coupling capacitors and the balun, since the noise is read at the quad outputs
+- the operating point with the LO running, in which the servo has moved the LO common mode and the
+  quad's common source sits about 90 mV higher
+- every IF frequency but 500 MHz, including flicker noise at the low end of the baseband
+
+## Runs on the model
+
+These runs are too long for transistors, so they use the Verilog-A model fitted at tt (`signoff
+sim signoff/mixer.toml model --corner tt`, whose gain is within 0.39 dB of the extracted core's at
+7 GHz). Their figures and the commands that made them are in doc/two-tone.txt, doc/multitone.txt
+and doc/compression.txt.
+
+| Run | Condition | Result |
+|---|---|---|
+| Two-tone | 250 and 260 MHz at -20 dBm a tone, LO 6.5 GHz | IM3 -39.0 dBc, OIP3 -4.9 dBm, IIP3 -0.5 dBm |
+| Two-tone | the same at -30 dBm a tone | IM3 -59.6 dBc (3.03 dB per dB of drive) |
+| Multi-tone | 121 tones at 4.125 MHz spacing, 12.4 to 507.4 MHz, -20 dBm in all, seeded phases | mean tone gain -4.30 dB, in-band ripple 0.52 dB, carrier -36.5 dBc against the summed tones |
+| Compression | 500 MHz to 7 GHz | 1 dB point at -9.98 dBm (model), -4.44 dBm on the transistors |
+
+## Using the model
+
+`make model` compiles model/mixer.va with OpenVAF into build/model/mixer.osdi, which ngspice loads
+through its OSDI interface. The module is named `mixer`, and its pins are, in order:
+
+| Pin | Function |
+|---|---|
+| ifp, ifn | IF inputs: cin to ground and rf to the follower that copies the tails, which makes R0 in series with L0 |
+| vcm_if | IF common mode, vcm through rcm |
+| lop, lon | LO inputs, through clo onto the quad gates |
+| rfp, rfn | RF outputs, through cc from the quad outputs |
+| vdd | supply of the loads and of irest |
+| vss | ground |
+
+The model has no trim or calibration pins. The trim code is its parameter `code`.
+
+ngspice must load the library before it reads the circuit, either from a line in .spiceinit
+(`osdi build/model/mixer.osdi`, as signoff does) or from the deck's control section, which it runs
+ahead of the netlist:
+
+```
+.control
+pre_osdi build/model/mixer.osdi
+.endc
+```
+
+The mixer is then an N element on a model card of the fitted values:
+
+```
+.model mixer_tt mixer code=15 rf=... cin=... afb=... vcm=...
+nmixer ifp ifn vcm_if lop lon rfp rfn vdd 0 mixer_tt
+```
+
+The model bench fits the parameters at each corner from block runs of the extracted core with the
+schematic bias, trim DAC and coupling, and writes them to model_parameters.json in its run folder:
+build/signoff/mixer/spec/model/CORNER/ in the whole run, or
+build/signoff/mixer.sim.model/spec/model/CORNER/ after
+`signoff sim signoff/mixer.toml model --corner CORNER`. The same folder's model_fitted.sp holds a
+complete card, with `code` at the code that nulls the model's own carrier. A transmitter deck
+should take the card of the corner it runs at, since no parameter follows supply or temperature.
+
+The bench also prints the R0 and L0 that the circuit's port shows in the .ac (param_r0, param_l0)
+and those of the model's port (model_r0_ohm, model_l0_nh). In the whole run they were 70.1, 72.9
+and 67.2 ohm with 1.22, 1.15 and 1.23 nH on the extracted core at tt, ss_cold and ff_hot, and
+73.9, 74.0 and 74.3 ohm with 0.58, 0.60 and 0.49 nH on the model. The model's single follower lag
+gives about half the circuit's L0, which moves S11 by under 0.5 dB in the baseband.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| rf | ohm | feedback resistor a side, from the IF pin to the follower |
+| cin | F | capacitance at each IF pin (the M1 gate) |
+| afb | | follower gain from half the tails' difference to the far end of rf |
+| tfb | s | follower lag |
+| vcm | V | IF common mode at the pins, also the level of vcm_if |
+| rcm | ohm | output resistance of vcm_if, not fitted (1 kohm) |
+| gm | S | transconductance from the IF pin difference to the tail difference |
+| imax | A | limit of the tail difference, reached through a tanh |
+| b3 | 1/V^3 | cubic term inside the tanh, positive for expansion |
+| iq | A | standing current of each tail |
+| k2 | A/V^2 | rise of each tail's current with the square of the IF difference |
+| ctail | F | capacitance at each quad common source (d1p, d1n) |
+| beta | A/V^2 | current factor of each switch |
+| vt | V | switch threshold |
+| w | V | width of the switch's soft turn-on |
+| theta | 1/V | softening of the switch's square law at high overdrive |
+| eta | | body effect of the switch source voltage |
+| clo | F | LO coupling capacitor a side |
+| cgate | F | quad gate capacitance a side |
+| rbias | ohm | LO gate bias resistor a side |
+| vlo | V | LO common mode at the quad gates |
+| rl | ohm | quad load resistor a side |
+| cout | F | capacitance at each quad output |
+| cc | F | RF coupling capacitor a side |
+| crf | F | capacitance at each RF pin |
+| code | | trim code, 0 to 31, 16 the middle |
+| ioff | A | tail difference at the middle code, the offset that the trim cancels |
+| istep | A | tail difference for each code step |
+| gft | S | LO feedthrough from the gate difference to the outputs, in phase |
+| cft | F | LO feedthrough from the gate difference to the outputs, in quadrature |
+| irest | A | supply current of the bias, DAC and replica besides the loads |
+
+The model does not cover:
+- noise of any kind
+- the bias and its start-up, and the common-mode servos, since vcm and vlo are fixed
+- the gain lost with a DAC common mode off vcm_if, which the circuit shows in usb_gain_dac_cm
+- supply and temperature, beyond the loads returning to vdd
+- mismatch, apart from the offset ioff and the feedthrough that the run at that corner saw
+- the calibration pins, and the trim pins other than through `code`
+- LO feedthrough away from 6.5 GHz, because gft and cft are found from the carrier at that LO alone
+- the IF port above the baseband, where the follower's single lag no longer stands for the circuit
+- compression: the model's 1 dB point is 5.5 dB below the circuit's at tt (doc/compression.txt)
