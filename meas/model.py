@@ -102,7 +102,7 @@ def small_signal_deck():
         "ac dec 10 10meg 10g", "write model_output.raw", "destroy",
         "alterparam out_ac=0", "alterparam tail_ac=1", "reset", "save frequency v(d1p) v(d1n)",
         "ac lin 9 5g 9g", "write model_tail.raw", "destroy",
-        # the code sweeps as a DC sweep of the code node, through which every point starts from the last
+        # the 32 codes as one DC sweep of the code node, so that each point starts from the last
         "alterparam tail_ac=0", "alterparam cal_enable=1", "reset", "save v(code) v(outp) v(outn)",
         "dc vcode 0 31 1", "write model_calibration_0.raw", "destroy",
         f"alter vcal_dir dc = {supply:.6g}",

@@ -1,4 +1,4 @@
-// Behavioural model of the up-conversion mixer, fitted by model/fit.py from the model bench's block runs
+// Behavioural model of the up-conversion mixer; defaults near the tt fit, real values from model/fit.py
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -6,57 +6,55 @@
 module mixer(ifp, ifn, vcm_if, lop, lon, rfp, rfn, vdd, vss);
     inout ifp, ifn, vcm_if, lop, lon, rfp, rfn, vdd, vss;
     electrical ifp, ifn, vcm_if, lop, lon, rfp, rfn, vdd, vss;
-    electrical lgp, lgn, d1p, d1n, outp, outn;
-
-    electrical fsp, fsn, follower;
+    electrical lgp, lgn, d1p, d1n, outp, outn, fsp, fsn, follower;
 
     // IF port: the gate capacitance at the pin, and rf to a follower that copies the tails' difference
-    // with gain afb and lag tfb; its loop makes the port look like R0 in series with L0 a side
-    parameter real rf = 150 from (0:inf);
-    parameter real cin = 0.3p from [0:inf);
+    // with gain afb and lag tfb. The loop makes the port look like R0 in series with L0 a side.
+    parameter real rf = 151 from (0:inf);
+    parameter real cin = 0.28p from [0:inf);
     parameter real afb = 0.85;
-    parameter real tfb = 50p from [0:inf);
-    parameter real vcm = 0.6;
+    parameter real tfb = 34p from [0:inf);
+    parameter real vcm = 0.59;
     parameter real rcm = 1k from (0:inf);
 
     // transconductor: i = imax tanh(gm v / imax + b3 v^3), v = V(ifp, ifn); b3 > 0 is expansion
-    parameter real gm = 40m from (0:inf);
+    parameter real gm = 32m from (0:inf);
     parameter real imax = 6m from (0:inf);
-    parameter real b3 = 0;
+    parameter real b3 = 25;
     // each tail's standing current, with its rise as i_q + k2 v^2
     parameter real iq = 2.2m from [0:inf);
-    parameter real k2 = 0;
-    parameter real ctail = 0.5p from [0:inf);
+    parameter real k2 = 0.016;
+    parameter real ctail = 0.57p from [0:inf);
 
     // quad switch: i = beta q^2 / (1 + theta q), q = w ln(1 + exp((V(gate) - (1 + eta) V(source) - vt) / w)),
     // voltages from vss, eta the body effect
-    parameter real beta = 0.1 from (0:inf);
-    parameter real vt = 0.4;
-    parameter real w = 0.05 from (0:inf);
-    parameter real theta = 0 from [0:inf);
-    parameter real eta = 0.2 from [0:inf);
+    parameter real beta = 0.088 from (0:inf);
+    parameter real vt = 0.44;
+    parameter real w = 0.088 from (0:inf);
+    parameter real theta = 3.6 from [0:inf);
+    parameter real eta = 0.23 from [0:inf);
 
     // LO network: coupling capacitor, gate capacitance, bias resistor to the LO common mode
     parameter real clo = 1.35p from (0:inf);
     parameter real cgate = 0.15p from [0:inf);
     parameter real rbias = 1.9k from (0:inf);
-    parameter real vlo = 0.93;
+    parameter real vlo = 0.94;
 
     // output network: load, its capacitance, coupling capacitor, pin capacitance
     parameter real rl = 134 from (0:inf);
-    parameter real cout = 0.3p from [0:inf);
-    parameter real cc = 3p from (0:inf);
+    parameter real cout = 0.14p from [0:inf);
+    parameter real cc = 3.0p from (0:inf);
     parameter real crf = 30f from [0:inf);
 
     // trim: tail difference ioff + (code - 16) istep; LO feedthrough that the DC null cannot see
     parameter integer code = 16 from [0:31];
-    parameter real ioff = 0;
-    parameter real istep = 7u;
+    parameter real ioff = 11u;
+    parameter real istep = 21.6u;
     parameter real gft = 0;
     parameter real cft = 0;
 
     // supply current of the bias, DAC and replica, beside the loads
-    parameter real irest = 9m from [0:inf);
+    parameter real irest = 9.7m from [0:inf);
 
     real v, idiff, tail, imbalance;
     real qp_p, qn_p, qp_n, qn_n;

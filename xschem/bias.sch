@@ -241,7 +241,7 @@ T {matched to MT3} 240 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2160 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2130 0 1 {name=l137 lab=ydac}
 C {lab_pin.sym} 600 2190 0 1 {name=l138 lab=nb_dac}
-T {Miller capacitor across MND, about 0.6 pF: the loop crosses 0 dB at 65 to 82 MHz with 76 to 82 deg of margin over the corners} 540 2210 0 0 0.2 0.2 {}
+T {Miller capacitor across MND, about 0.6 pF: the loop crosses 0 dB at 59 to 74 MHz with 75 to 82 deg of margin over the corners (dac_loop)} 540 2210 0 0 0.2 0.2 {}
 T {quad share} 0 2510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MU5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 1 {name=l139 lab=vdd}

@@ -124,7 +124,7 @@ source through 1 F, the unit gates left on the amplifier side) in the dac_range 
 with the LO off, extracted core, and took the .ac loop gain: 56, 58 and 54 dB at low frequency,
 0 dB at 75, 82 and 65 MHz, and 80, 82 and 76 deg of margin at tt, ss_cold and ff_hot, falling
 monotonically above. ydac sat at 0.300, 0.285 and 0.313 V against vdd/4 of 0.300, 0.285 and 0.315 V.
-The CT comment still quotes these one-off figures. The bench dac_loop now holds the loop with
+The CT comment now quotes the bench figures below. The bench dac_loop holds the loop with
 its own row, dac_loop_stability (at least 45 deg): MND's gate has its own bias port nb_mnd, joined
 to nb_dac in the mixer subcircuit, and the bench injects between the two by Middlebrook's double
 injection, with CT, MDR and the 31 unit gates on the amplifier side. It reads 79.4, 81.5 and 74.9
