@@ -95,7 +95,20 @@ multitone: model-fit
 	$(PYTHON) -m meas.model_runs multitone
 
 # and the compression sweep carried past 1 dB, once on the transistors with the extracted core
-compression: model-fit
+FULL_LEVELS := -30 -16 -12 -10 -8 -6 -5 -4 -3 -2 0
+
+# the p1db deck with its levels carried on; every level takes both settling steps, since they are
+# far apart and go past the 1 dB point
+build/study/p1db_full.sp: benches/p1db.sp
+	mkdir -p build/study
+	sed -e '1s/.*/* p1db_full: input compression at 7 GHz output, carried past the 1 dB point/' \
+	  -e 's#^\.include \.\./#.include ../../#' -e 's#^\.include ports\.inc#.include ../../benches/ports.inc#' \
+	  -e 's/^foreach level .*/foreach level $(FULL_LEVELS)/' -e '/^  set trials = 1$$/d' \
+	  -e "s/^  \* starts from the last one's setting and slope, and one step is enough there$$/  * starts from the last one's setting and slope, and takes both steps/" $< > $@
+	grep -q '^foreach level $(FULL_LEVELS)$$' $@
+	! grep -q 'set trials = 1' $@
+
+compression: model-fit build/study/p1db_full.sp
 	signoff sim studies/compression.toml p1db_full --corner tt --out build/compression
 	$(PYTHON) -m meas.model_runs compression
 

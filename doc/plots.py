@@ -85,7 +85,7 @@ def printed(path):
             try:
                 values[words[0]] = float(words[2])
             except ValueError:
-                pass
+                raise MissingInput(f"{os.path.relpath(path, ROOT)}: '{line.strip()}' is not a number") from None
     return values
 
 

@@ -297,16 +297,15 @@ def transistor_sweep(folder):
     if not levels:
         raise MeasurementError(f"{folder}: no p1db_LEVEL.raw records")
     levels.sort()
-    records = [raw.read(Path(folder) / f"p1db_{level}.raw") for level in levels]
     try:
         cm_off = post.cm_off_volts(Path(folder))
     except OSError as error:
         raise MeasurementError(f"{folder}: no run log ({error.strerror})") from None
     outputs, servo = [], []
-    for level, record in zip(levels, records):
-        time, plot, mean = post.operating_point(record, post.P1DB_WINDOW)
-        post.check_settled(mean, cm_off, f"{level_name(level)}dbm")
-        outputs.append(post.tones_at(time, plot, LO_HZ, post.P1DB_WINDOW).upper_dbm)
+    for level in levels:
+        _, _, mean, result = post.settled_tones(Path(folder) / f"p1db_{level}.raw", cm_off, f"{level_name(level)}dbm",
+                                                LO_HZ, post.P1DB_WINDOW)
+        outputs.append(result.upper_dbm)
         servo.append((mean["vlo_cm_v"], mean["vlo_cm_drift_mv"]))
     return [float(level) for level in levels], outputs, servo
 
@@ -538,8 +537,9 @@ def compression_main():
             "the 7 GHz upper sideband.",
             "The model steps 1 dB from -30 dBm until its gain is 1 dB down and goes three steps further, each level a run "
             f"of its own with a {COMPRESSION_WINDOW_S * 1e9:.0f} ns window after {settle * 1e9:.0f} ns.",
-            "The transistor deck (benches/p1db_full.sp) settles the LO common-mode servo at every level and reads 2 to 6 ns, "
-            "as the p1db bench does.",
+            "The transistor deck is the p1db bench's with its levels carried on (build/study/p1db_full.sp, written by the "
+            "Makefile). It settles the LO common-mode servo with two steps at every level and reads 2 to 6 ns, as the p1db "
+            "bench does.",
             "The 1 dB point is interpolated in dB between the two levels around it (meas.compression.input_p1db)."), "",
         *table(["", "Model", "Transistors"], summary),
         "",

@@ -108,16 +108,20 @@ def check_settled(mean, cm_off, label):
                                "so the servo had not settled")
 
 
+def settled_tones(path, cm_off, label, f_lo, window=WINDOW):
+    """One transient of the mixer: its window means, the IF common-mode check, and the output tones."""
+    time, plot, mean = operating_point(raw.read(path), window)
+    check_settled(mean, cm_off, label)
+    return time, plot, mean, tones_at(time, plot, f_lo, window)
+
+
 def conversion():
     folder = run_folder()
     available = if_available_dbm()
     cm_off = cm_off_volts(folder)
     gains = {}
     for label, name, f_lo in (("5g5", "5.5g", 5.5e9), ("6g5", "6.5g", 6.5e9), ("8g", "8g", 8.0e9)):
-        record = raw.read(folder / f"conversion_{name}.raw")
-        time, plot, mean = operating_point(record)
-        check_settled(mean, cm_off, label)
-        result = tones_at(time, plot, f_lo)
+        time, plot, mean, result = settled_tones(folder / f"conversion_{name}.raw", cm_off, label, f_lo)
         gains[label] = result.upper_dbm - available
         show(f"usb_gain_{label}_db", gains[label])
         show(f"lsb_{label}_dbc", result.image_dbc)
@@ -147,10 +151,8 @@ def gain_sweep():
     for name in sweep_lo_list(folder):
         f_lo = float(name.rstrip("g")) * 1e9
         output_mhz = round((f_lo + IF_HZ) / 1e6)
-        record = raw.read(folder / f"conversion_{name}.raw")
-        time, plot, mean = operating_point(record)
-        check_settled(mean, cm_off, f"{output_mhz}mhz")
-        show(f"usb_gain_{output_mhz}mhz_db", tones_at(time, plot, f_lo).upper_dbm - available)
+        result = settled_tones(folder / f"conversion_{name}.raw", cm_off, f"{output_mhz}mhz", f_lo)[3]
+        show(f"usb_gain_{output_mhz}mhz_db", result.upper_dbm - available)
 
 
 def p1db():
@@ -162,10 +164,8 @@ def p1db():
     levels = [-30] + list(range(-22, -9, 2))
     outputs = []
     for level in levels:
-        record = raw.read(folder / f"p1db_{level}.raw")
-        time, plot, mean = operating_point(record, P1DB_WINDOW)
-        check_settled(mean, cm_off, f"{-level}dbm")
-        outputs.append(tones_at(time, plot, 6.5e9, P1DB_WINDOW).upper_dbm)
+        time, plot, mean, result = settled_tones(folder / f"p1db_{level}.raw", cm_off, f"{-level}dbm", 6.5e9, P1DB_WINDOW)
+        outputs.append(result.upper_dbm)
         if level == -16:
             inside = (time >= P1DB_WINDOW[0]) & (time <= P1DB_WINDOW[1])
             show("d1_least_v_16dbm", float(np.min(plot["v(xdut.d1p)"][inside])))

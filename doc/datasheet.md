@@ -274,7 +274,9 @@ The bench also prints the R0 and L0 that the circuit's port shows in the .ac (pa
 and those of the model's port (model_r0_ohm, model_l0_nh). In the whole run they were 70.1, 72.9
 and 67.2 ohm with 1.22, 1.15 and 1.23 nH on the extracted core at tt, ss_cold and ff_hot, and
 73.9, 74.0 and 74.3 ohm with 0.58, 0.60 and 0.49 nH on the model. The model's single follower lag
-gives about half the circuit's L0, which moves S11 by under 0.5 dB in the baseband.
+gives about half the circuit's L0. The model's worst S11 in the baseband reads -14.04, -14.01 and
+-13.96 dB, against the circuit's -14.88, -14.02 and -15.91 dB (if_s11, extracted core), so the model
+is up to 1.95 dB pessimistic on the match.
 
 | Parameter | Unit | Meaning |
 |---|---|---|

@@ -448,22 +448,42 @@ the model's tails sit at 0.40 V with the LO running against 0.32 V in the transi
 model has no servo to pull its LO common mode down.
 
 **A planted fault for the model.** Loads at half their length (42.5 um in both views) was tried
-first: at tt the model's gain fell only to -6.10 dB, since at 7 GHz the load is mostly the coupling
-and the balun, so the model's gain row would not see it. The fault kept, dac_reference_half, draws
+first: at tt the model's gain fell only to -6.10 dB (one-off `signoff sim` on a patched copy), we
+think because at 7 GHz the quad output is loaded more by cout and the coupling into the balun than
+by RL, so the model's gain row would not see it. The fault kept, dac_reference_half, draws
 the trim DAC's RDACP at half its length: the step rises by 55 % (istep 21.6 to 33.4 uA at tt), the
 code that the DC null picks leaves half a larger step, and the model's carrier falls to 33.7 dBc at
 tt (one-off `signoff sim` on a patched copy) and 32.98 dBc at ff_hot in the whole run.
 
 **Compression of the model against the transistors.** `make compression` carried the IF power on
 until the 1 dB point: -9.98 dBm on the model fitted at tt, -4.44 dBm on the transistors with the
-extracted core (doc/compression.txt). The model is 5.5 dB pessimistic. Its limit comes from the
-transfer sweep with the gates steered, where one load carries a whole tail, and a 6 mA tail
-difference drops the load to 0.4 V and pushes the on switch and M1 into triode. With the LO
-running the current is split between both loads and that limit is never reached. A transfer
+extracted core (doc/compression.txt). The model is 5.5 dB pessimistic. The likely cause, not yet
+shown by a run of its own, is the transfer sweep with the gates steered: one load carries a whole
+tail there, and a 6 mA tail difference drops the load to 0.4 V and pushes the on switch and M1
+into triode, while with the LO running the current is split between both loads. A transfer
 sweep with the gates at the LO common mode, its tails read through the switch law, moved the
-model's 1 dB point to about -8.5 dBm but raised the gain difference at tt to 1.01 dB (one-off fit
-on the same block runs), so it was not kept. The model's compression stays a lower bound of the
+model's 1 dB point to about -8.5 dBm but raised the gain difference at tt to 1.01 dB (one-off block runs and fit at the
+three corners, 0.69 and 0.73 dB at ss_cold and ff_hot), so it was not kept. The model's compression stays a lower bound of the
 transistors', as the datasheet says.
+
+## Review of the model, runs and datasheet changes
+
+A read of the change since the carrier and layout work found these, mended in one commit:
+- **Two copies with small changes.** The gain sweep's post and the transistor compression sweep
+  each repeated the conversion and p1db posts' reading of a transient (window means, IF
+  common-mode check, output tones). One function in meas.post, settled_tones, now serves all four;
+  the posts print the same figures as before on the whole run's records. The compression sweep's
+  deck was a copy of benches/p1db.sp with other levels and two settling steps at every level. The
+  Makefile now writes it from p1db.sp, as it writes the gain sweep's from conversion.sp, and
+  `make compression` was run again with it.
+- **A datasheet claim that no run made.** The datasheet said the model's short L0 moved S11 by
+  under 0.5 dB. The model bench and if_s11 of the whole run differ by 0.84, 0.01 and 1.95 dB at tt,
+  ss_cold and ff_hot, the model being the worse. The datasheet now gives both sets of figures.
+- **A figure that could drop out unseen.** doc/plots.py skipped a 'name = value' line whose value
+  was not a number, so a garbled gain would leave a point off the compression plot. It now stops
+  with the line.
+- **A cause stated as shown.** The notes gave the model's early compression a cause that no run
+  had isolated. They now say that it is the likely cause.
 
 ## Kit checks
 
