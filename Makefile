@@ -4,7 +4,11 @@ CELLS := gm_stage injection quad bias trim_dac ac_coupling
 CONFIG := signoff/mixer.toml
 BENCH ?= conversion
 CORNER ?= tt
-PYTHON ?= python3
+# The project's Python packages go in a virtual environment under build/, since a distribution's own
+# python3 refuses pip outside one. PYTHON_EXE stays the kit's Python with the klayout module.
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,11 +19,14 @@ XSCHEM_HOME := $(CURDIR)/build/home
 
 all: typical
 
-deps: build/deps.stamp
+deps: $(VENV)/deps.stamp
 
-build/deps.stamp: requirements.txt
+# Debian ships the venv module's pip apart, as python3-venv
+$(VENV)/deps.stamp: requirements.txt
 	mkdir -p build
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(SYSTEM_PYTHON) -m venv --clear $(VENV) || { apt-get update -qq && apt-get install -y -qq python3-venv && \
+	  $(SYSTEM_PYTHON) -m venv --clear $(VENV); }
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 netlists: $(NETLISTS)
