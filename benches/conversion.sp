@@ -9,8 +9,8 @@ xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer
 
 * The servo's output starts each transient where the LO-on runs below found it. Its sensed input
 * starts at the LO-off value too, so the amplifier is not driven into its rail while the output is held.
-.param vlo_start=0.9 sense_start=0.6
-.ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start}
+.param vlo_start=0.9 sense_start=0.6 return_start=0.4
+.ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start} v(xdut.xbias.vy)={return_start}
 
 .control
 set num_threads=1
@@ -21,7 +21,10 @@ let cm_off = (v(ifp) + v(ifn)) / 2
 let vlo_free = v(xdut.xbias.vlo_cm)
 let sense_free = v(xdut.xbias.ifcm)
 alterparam sense_start=$&sense_free
-print cm_off vlo_free
+let return_free = v(xdut.xbias.vy)
+alterparam return_start=$&return_free
+let d1_off = (v(xdut.d1p) + v(xdut.d1n)) / 2
+print cm_off vlo_free d1_off
 set cm_off = "$&cm_off"
 set vlo_try = "$&vlo_free"
 set slope = 0.25

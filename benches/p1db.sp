@@ -7,8 +7,8 @@
 vsupply vdd 0 {vdd}
 xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer
 
-.param vlo_start=0.9 sense_start=0.6
-.ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start}
+.param vlo_start=0.9 sense_start=0.6 return_start=0.4
+.ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start} v(xdut.xbias.vy)={return_start}
 
 .control
 set num_threads=1
@@ -19,7 +19,10 @@ let cm_off = (v(ifp) + v(ifn)) / 2
 let vlo_free = v(xdut.xbias.vlo_cm)
 let sense_free = v(xdut.xbias.ifcm)
 alterparam sense_start=$&sense_free
-print cm_off vlo_free
+let return_free = v(xdut.xbias.vy)
+alterparam return_start=$&return_free
+let d1_off = (v(xdut.d1p) + v(xdut.d1n)) / 2
+print cm_off vlo_free d1_off
 set cm_off = "$&cm_off"
 set vlo_try = "$&vlo_free"
 set slope = 0.25

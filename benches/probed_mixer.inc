@@ -1,17 +1,21 @@
 * The mixer's blocks wired as in the mixer subcircuit, with probes added: Middlebrook injection
-* at the follower gates, at the LO bias and at MND's gate in the DAC mirror, ammeters at the quad outputs
+* at the follower gates, at the LO bias, at MND's gate in the DAC mirror and at the M13/M14 gates, ammeters
+* at the quad outputs
 
-.param follow_vac=0 follow_iac=0 servo_vac=0 servo_iac=0 dac_vac=0 dac_iac=0
+.param follow_vac=0 follow_iac=0 servo_vac=0 servo_iac=0 dac_vac=0 dac_iac=0 return_vac=0 return_iac=0
 
 .include ../spice/core.spice
-xcore ifp ifn d1p d1n fgp fgn lgp lgn outp outn pb_fb nb_ls pb_inj vdd 0 core
+xcore ifp ifn d1p d1n fgp fgn lgp lgn outp outn pb_fb nb_ls_gate pb_inj vdd 0 core
 vfollow_p fgp d1p dc 0 ac {follow_vac}
 vfollow_n fgn d1n dc 0 ac {follow_vac} 180
 ifollow_p 0 fgp dc 0 ac {follow_iac}
 ifollow_n 0 fgn dc 0 ac {follow_iac} 180
 vout_p outp outp_load 0
 vout_n outn outn_load 0
-xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac nb_mnd vlo_p vlo_n vcm_if cal_en cal_dir bias
+xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac nb_mnd vlo_p vlo_n vcm_if cal_en cal_dir d1p d1n bias
+* the M13/M14 gates (forward side) from the return loop's nb_ls diode (return side)
+vreturn nb_ls_gate nb_ls dc 0 ac {return_vac}
+ireturn 0 nb_ls_gate dc 0 ac {return_iac}
 * MND's gate (forward side) from the DAC mirror amplifier's output nb_dac (return side, with CT, MDR and the units)
 vdacloop nb_mnd nb_dac dc 0 ac {dac_vac}
 idacloop 0 nb_mnd dc 0 ac {dac_iac}

@@ -61,8 +61,8 @@ def head():
         f'.include "{ROOT}/benches/ports.inc"',
         "vsupply vdd 0 {vdd}",
         "xdut ifp ifn vcm_if lop lon rfp rfn t4 t3 t2 t1 t0 cal_en cal_dir vdd 0 mixer",
-        ".param vlo_start=0.9 sense_start=0.6",
-        ".ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start}",
+        ".param vlo_start=0.9 sense_start=0.6 return_start=0.4",
+        ".ic v(xdut.xbias.vlo_cm)={vlo_start} v(xdut.xbias.ifcm)={sense_start} v(xdut.xbias.vy)={return_start}",
     ])
 
 
@@ -162,7 +162,8 @@ def transient_deck(runs, saved=()):
             "reset", "op",
             "let cm_off = (v(ifp) + v(ifn)) / 2", f"echo cm_off_{label} = $&cm_off",
             'set cm_off = "$&cm_off"', *settle,
-            "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free", "destroy",
+            "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free",
+            "let return_free = v(xdut.xbias.vy)", "alterparam return_start=$&return_free", "destroy",
             SETTLE if index == 0 else "",
             "alterparam vlo_start=$vlo_try", "reset",
             "save time v(rfout) v(ifp) v(ifn) v(xdut.outp) v(xdut.outn) v(xdut.d1p) v(xdut.d1n) "

@@ -69,7 +69,8 @@ def transient_deck(codes):
         "reset", "op",
         "let cm_off = (v(ifp) + v(ifn)) / 2", 'set cm_off = "$&cm_off"',
         "let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"',
-        "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free", "destroy",
+        "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free",
+            "let return_free = v(xdut.xbias.vy)", "alterparam return_start=$&return_free", "destroy",
         carrier.SETTLE,
         "alterparam vlo_start=$vlo_try"]
     for code in codes:

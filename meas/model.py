@@ -48,7 +48,7 @@ def blocks(drive):
         "vcal_en cal_en 0 {cal_enable*vdd}",
         "vcal_dir cal_dir 0 dc 0",
         "xcore ifp ifn d1p d1n d1p d1n lgp lgn outp outn pb_fb nb_ls pb_inj vdd 0 core",
-        "xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac nb_dac vlo_p vlo_n vcm_if cal_en cal_dir bias",
+        "xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac nb_dac vlo_p vlo_n vcm_if cal_en cal_dir d1p d1n bias",
         "xdac t4 t3 t2 t1 t0 d1p d1n nb_dac vdd 0 trim_dac",
     ])
 
@@ -234,7 +234,8 @@ def transistor_deck(runs, saved):
                   "reset", "op",
                   "let cm_off = (v(ifp) + v(ifn)) / 2", f"echo cm_off_{name} = $&cm_off", 'set cm_off = "$&cm_off"',
                   *(["let vlo_free = v(xdut.xbias.vlo_cm)", 'set vlo_try = "$&vlo_free"'] if index == 0 else []),
-                  "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free", "destroy",
+                  "let sense_free = v(xdut.xbias.ifcm)", "alterparam sense_start=$&sense_free",
+            "let return_free = v(xdut.xbias.vy)", "alterparam return_start=$&return_free", "destroy",
                   carrier.SETTLE if index == 0 or run.settle else "",
                   "alterparam vlo_start=$vlo_try", "reset",
                   " ".join(["save time v(rfout) v(ifp) v(ifn)", *probes]),

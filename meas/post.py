@@ -71,6 +71,7 @@ def operating_point(record, window=WINDOW):
     time = np.asarray(plot["time"], dtype=float)
     mean = {
         "d1_v": window_mean(time, plot["v(xdut.d1p)"], window),
+        "d1_cm_v": window_mean(time, (plot["v(xdut.d1p)"] + plot["v(xdut.d1n)"]) / 2, window),
         "follower_source_v": window_mean(time, plot[follower_source(plot)], window),
         "if_cm_current_ua": 1e6 * window_mean(time, -plot["i(edac)"], window),
         "if_cm_v": window_mean(time, (plot["v(ifp)"] + plot["v(ifn)"]) / 2, window),
@@ -91,13 +92,18 @@ def tones_at(time, plot, f_lo, window=WINDOW):
                                 window[0], window[1], LOAD_OHM)
 
 
-def cm_off_volts(folder, log="run.log"):
-    """The IF common mode of the LO-off operating point, as the deck printed it."""
+def printed_volts(folder, name, log="run.log"):
+    """A value of the LO-off operating point, as the deck printed it."""
     for line in (folder / log).read_text(errors="replace").splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "cm_off" and words[1] == "=":
+        if len(words) == 3 and words[0] == name and words[1] == "=":
             return float(words[2])
-    raise MeasurementError(f"{folder / log}: no cm_off line")
+    raise MeasurementError(f"{folder / log}: no {name} line")
+
+
+def cm_off_volts(folder, log="run.log"):
+    """The IF common mode of the LO-off operating point."""
+    return printed_volts(folder, "cm_off", log)
 
 
 def check_settled(mean, cm_off, label):
@@ -119,6 +125,7 @@ def conversion():
     folder = run_folder()
     available = if_available_dbm()
     cm_off = cm_off_volts(folder)
+    d1_off = printed_volts(folder, "d1_off")
     gains = {}
     for label, name, f_lo in (("5g5", "5.5g", 5.5e9), ("6g5", "6.5g", 6.5e9), ("8g", "8g", 8.0e9)):
         time, plot, mean, result = settled_tones(folder / f"conversion_{name}.raw", cm_off, label, f_lo)
@@ -128,6 +135,8 @@ def conversion():
         show(f"carrier_{label}_dbc", result.carrier_dbc)
         for key, value in mean.items():
             show(f"{key}_{label}", value)
+        # the return loop is held at its LO-off state in these short runs
+        show(f"d1_shift_{label}_mv", 1e3 * (mean["d1_cm_v"] - d1_off))
         if label == "6g5":
             supply = window_mean(time, -plot["i(vsupply)"])
             show("pdc_mw", 1e3 * supply * supply_volts())
@@ -197,7 +206,8 @@ def s11():
 def loop_margin(stem):
     folder = run_folder()
     names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)"),
-             "dac_loop": ("v(nb_mnd)", "v(nb_dac)", "i(vdacloop)")}[stem]
+             "dac_loop": ("v(nb_mnd)", "v(nb_dac)", "i(vdacloop)"),
+             "return_loop": ("v(nb_ls_gate)", "v(nb_ls)", "i(vreturn)")}[stem]
     forward, returned, branch = names
     voltage = raw.read(folder / f"{stem}_voltage.raw").plot("ac")
     current = raw.read(folder / f"{stem}_current.raw").plot("ac")
@@ -212,9 +222,9 @@ def loop_margin(stem):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop|dac_loop")
+        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop|dac_loop|return_loop")
     what = argv[1]
-    if what in ("loop", "cm_loop", "dac_loop"):
+    if what in ("loop", "cm_loop", "dac_loop", "return_loop"):
         loop_margin(what)
     else:
         {"conversion": conversion, "gain_sweep": gain_sweep, "p1db": p1db, "s11": s11}[what]()

@@ -18,6 +18,8 @@ C {iopin.sym} -400 -400 0 0 {name=p11 lab=vlo_n}
 C {iopin.sym} -400 -380 0 0 {name=p12 lab=vcm_if}
 C {iopin.sym} -400 -360 0 0 {name=p13 lab=cal_en}
 C {iopin.sym} -400 -340 0 0 {name=p14 lab=cal_dir}
+C {iopin.sym} -400 -320 0 0 {name=p15 lab=d1p}
+C {iopin.sym} -400 -300 0 0 {name=p16 lab=d1n}
 T {constant-gm reference} 0 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nbias}
@@ -94,15 +96,15 @@ T {1:24 of M7, one finger} 840 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MPL l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 890 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1180 920 0 0 {name=l48 lab=pbias}
-C {lab_pin.sym} 1220 950 0 1 {name=l49 lab=nb_ls}
+C {lab_pin.sym} 1220 950 0 1 {name=l49 lab=nb_lsr}
 C {lab_pin.sym} 1220 920 0 1 {name=l50 lab=vdd}
-T {108 uA base into the nb_ls diode; MXL adds the drain control's share} 1140 970 0 0 0.2 0.2 {}
+T {108 uA base into the replica's nb_lsr diode; MXL adds the drain control's share} 1140 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 920 0 0 {name=MNL l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 890 0 1 {name=l51 lab=nb_ls}
-C {lab_pin.sym} 1480 920 0 0 {name=l52 lab=nb_ls}
+C {lab_pin.sym} 1520 890 0 1 {name=l51 lab=nb_lsr}
+C {lab_pin.sym} 1480 920 0 0 {name=l52 lab=nb_lsr}
 C {lab_pin.sym} 1520 950 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1520 920 0 1 {name=l54 lab=vss}
-T {1:6 of M13, one finger} 1440 970 0 0 0.2 0.2 {}
+T {1:6 of M13, one finger; drives M13R only} 1440 970 0 0 0.2 0.2 {}
 T {dac unit current} 0 1270 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1380 0 0 {name=RD1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1350 0 1 {name=l55 lab=vdd}
@@ -124,10 +126,13 @@ C {sg13g2_pr/rppd.sym} 1200 1380 0 0 {name=RD5 w=0.5u l=20u model=rppd body=vss 
 C {lab_pin.sym} 1200 1350 0 1 {name=l63 lab=div4}
 C {lab_pin.sym} 1200 1410 0 1 {name=l64 lab=div5}
 T {divider unit, matches RD1} 1140 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 1380 0 0 {name=RD6 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 1380 0 0 {name=RD6A w=0.5u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1350 0 1 {name=l65 lab=div5}
-C {lab_pin.sym} 1500 1410 0 1 {name=l66 lab=div6}
-T {divider unit, matches RD1} 1440 1430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 1410 0 1 {name=l66 lab=dtgt}
+T {RD6A and RD6B make one divider unit; the tap dtgt sits at 0.285 vdd} 1440 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 1380 0 0 {name=RD6B w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 1350 0 1 {name=l601 lab=dtgt}
+C {lab_pin.sym} 1650 1410 0 1 {name=l602 lab=div6}
 C {sg13g2_pr/rppd.sym} 1800 1380 0 0 {name=RD7 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1350 0 1 {name=l67 lab=div6}
 C {lab_pin.sym} 1800 1410 0 1 {name=l68 lab=vdac}
@@ -336,41 +341,41 @@ C {lab_pin.sym} 1780 3340 0 0 {name=l196 lab=pb_fb}
 C {lab_pin.sym} 1820 3370 0 1 {name=l197 lab=fsr}
 C {lab_pin.sym} 1820 3340 0 1 {name=l198 lab=vdd}
 T {1:8 of M11} 1740 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 3340 0 0 {name=RFR1 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2100 3340 0 0 {name=RFR1 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 3310 0 1 {name=l199 lab=fsr}
 C {lab_pin.sym} 2100 3370 0 1 {name=l200 lab=rf1}
-T {8 x RF in series} 2040 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 3600 0 0 {name=RFR2 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {8 x RF in series, two 15 um bars for each RF as the core draws it} 2040 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 3600 0 0 {name=RFR2 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3570 0 1 {name=l201 lab=rf1}
 C {lab_pin.sym} 0 3630 0 1 {name=l202 lab=rf2}
 T {RF copy} -60 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 3600 0 0 {name=RFR3 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 3600 0 0 {name=RFR3 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 3570 0 1 {name=l203 lab=rf2}
 C {lab_pin.sym} 300 3630 0 1 {name=l204 lab=rf3}
 T {RF copy} 240 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 3600 0 0 {name=RFR4 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 3600 0 0 {name=RFR4 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 3570 0 1 {name=l205 lab=rf3}
 C {lab_pin.sym} 600 3630 0 1 {name=l206 lab=rf4}
 T {RF copy} 540 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 900 3600 0 0 {name=RFR5 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 900 3600 0 0 {name=RFR5 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 3570 0 1 {name=l207 lab=rf4}
 C {lab_pin.sym} 900 3630 0 1 {name=l208 lab=rf5}
 T {RF copy} 840 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 3600 0 0 {name=RFR6 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 3600 0 0 {name=RFR6 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3570 0 1 {name=l209 lab=rf5}
 C {lab_pin.sym} 1200 3630 0 1 {name=l210 lab=rf6}
 T {RF copy} 1140 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1500 3600 0 0 {name=RFR7 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1500 3600 0 0 {name=RFR7 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3570 0 1 {name=l211 lab=rf6}
 C {lab_pin.sym} 1500 3630 0 1 {name=l212 lab=rf7}
 T {RF copy} 1440 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1800 3600 0 0 {name=RFR8 w=2u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 3600 0 0 {name=RFR8 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 3570 0 1 {name=l213 lab=rf7}
-C {lab_pin.sym} 1800 3630 0 1 {name=l214 lab=vcm_if}
+C {lab_pin.sym} 1800 3630 0 1 {name=l214 lab=rf8}
 T {RF copy} 1740 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=M13R l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3570 0 1 {name=l215 lab=vcm_if}
-C {lab_pin.sym} 2080 3600 0 0 {name=l216 lab=nb_ls}
+C {lab_pin.sym} 2080 3600 0 0 {name=l216 lab=nb_lsr}
 C {lab_pin.sym} 2120 3630 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 2120 3600 0 1 {name=l218 lab=vss}
 T {1:8 of M13} 2040 3650 0 0 0.2 0.2 {}
@@ -391,10 +396,10 @@ C {lab_pin.sym} 20 4320 0 1 {name=l226 lab=vdd}
 T {tail, about 3 uA: low gm keeps the loop slow} -60 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4320 0 0 {name=MQ1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 4290 0 1 {name=l227 lab=qtail}
-C {lab_pin.sym} 280 4320 0 0 {name=l228 lab=div6}
+C {lab_pin.sym} 280 4320 0 0 {name=l228 lab=dtgt}
 C {lab_pin.sym} 320 4350 0 1 {name=l229 lab=qa}
 C {lab_pin.sym} 320 4320 0 1 {name=l230 lab=qtail}
-T {8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target vdd/4 from the dac divider} 240 4370 0 0 0.2 0.2 {}
+T {8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target dtgt, M1's Vdsat plus the crest swing with margin} 240 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4320 0 0 {name=MQ2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4290 0 1 {name=l231 lab=qtail}
 C {lab_pin.sym} 580 4320 0 0 {name=l232 lab=d1r}
@@ -422,7 +427,7 @@ C {lab_pin.sym} 1820 4290 0 1 {name=l245 lab=xd}
 C {lab_pin.sym} 1780 4320 0 0 {name=l246 lab=vx}
 C {lab_pin.sym} 1820 4350 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 1820 4320 0 1 {name=l248 lab=vss}
-T {extra level-shift current, about 150 uA at tt; x6 in M13 through the nb_ls diode} 1740 4370 0 0 0.2 0.2 {}
+T {extra level-shift current, about 150 uA at tt; x6 in M13R and in the main nb_ls base} 1740 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4320 0 0 {name=MXD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 4290 0 1 {name=l249 lab=vdd}
 C {lab_pin.sym} 2080 4320 0 0 {name=l250 lab=xd}
@@ -432,9 +437,9 @@ T {diode of the extra-current mirror} 2040 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4580 0 0 {name=MXL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4550 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} -20 4580 0 0 {name=l254 lab=xd}
-C {lab_pin.sym} 20 4610 0 1 {name=l255 lab=nb_ls}
+C {lab_pin.sym} 20 4610 0 1 {name=l255 lab=nb_lsr}
 C {lab_pin.sym} 20 4580 0 1 {name=l256 lab=vdd}
-T {1:1 into the nb_ls diode} -60 4630 0 0 0.2 0.2 {}
+T {1:1 into the nb_lsr diode} -60 4630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 4580 0 0 {name=MX2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4550 0 1 {name=l257 lab=pb_fb}
 C {lab_pin.sym} 280 4580 0 0 {name=l258 lab=vx}
@@ -593,3 +598,142 @@ C {lab_pin.sym} 280 6280 0 0 {name=l354 lab=cal_en_b}
 C {lab_pin.sym} 320 6310 0 1 {name=l355 lab=vlo_cm}
 C {lab_pin.sym} 320 6280 0 1 {name=l356 lab=vdd}
 T {enable switch} 240 6330 0 0 0.2 0.2 {}
+T {replica RF, continued} 0 6450 0 0 0.4 0.4 {}
+C {sg13g2_pr/rsil.sym} 0 6560 0 0 {name=RFR9 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 6530 0 1 {name=l611 lab=rf8}
+C {lab_pin.sym} 0 6590 0 1 {name=l612 lab=rf9}
+T {RF copy} -60 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 6560 0 0 {name=RFR10 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 6530 0 1 {name=l613 lab=rf9}
+C {lab_pin.sym} 300 6590 0 1 {name=l614 lab=rf10}
+T {RF copy} 240 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 6560 0 0 {name=RFR11 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 6530 0 1 {name=l615 lab=rf10}
+C {lab_pin.sym} 600 6590 0 1 {name=l616 lab=rf11}
+T {RF copy} 540 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 6560 0 0 {name=RFR12 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 6530 0 1 {name=l617 lab=rf11}
+C {lab_pin.sym} 900 6590 0 1 {name=l618 lab=rf12}
+T {RF copy} 840 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 6560 0 0 {name=RFR13 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 6530 0 1 {name=l619 lab=rf12}
+C {lab_pin.sym} 1200 6590 0 1 {name=l620 lab=rf13}
+T {RF copy} 1140 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1500 6560 0 0 {name=RFR14 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 6530 0 1 {name=l621 lab=rf13}
+C {lab_pin.sym} 1500 6590 0 1 {name=l622 lab=rf14}
+T {RF copy} 1440 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1800 6560 0 0 {name=RFR15 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 6530 0 1 {name=l623 lab=rf14}
+C {lab_pin.sym} 1800 6590 0 1 {name=l624 lab=rf15}
+T {RF copy} 1740 6610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2100 6560 0 0 {name=RFR16 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 6530 0 1 {name=l625 lab=rf15}
+C {lab_pin.sym} 2100 6590 0 1 {name=l626 lab=vcm_if}
+T {RF copy} 2040 6610 0 0 0.2 0.2 {}
+T {follower share that follows vdd/R} 0 6750 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6860 0 0 {name=MPB l=0.3u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6830 0 1 {name=l627 lab=vdd}
+C {lab_pin.sym} -20 6860 0 0 {name=l628 lab=pq}
+C {lab_pin.sym} 20 6890 0 1 {name=l629 lab=sb}
+C {lab_pin.sym} 20 6860 0 1 {name=l630 lab=vdd}
+T {1/25 of MPQ, about 5 uA at every corner} -60 6910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6860 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 6830 0 1 {name=l631 lab=sb}
+C {lab_pin.sym} 280 6860 0 0 {name=l632 lab=sb}
+C {lab_pin.sym} 320 6890 0 1 {name=l633 lab=vss}
+C {lab_pin.sym} 320 6860 0 1 {name=l634 lab=vss}
+T {diode of the share} 240 6910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 6860 0 0 {name=MNB2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 6830 0 1 {name=l635 lab=pb_fb}
+C {lab_pin.sym} 580 6860 0 0 {name=l636 lab=sb}
+C {lab_pin.sym} 620 6890 0 1 {name=l637 lab=vss}
+C {lab_pin.sym} 620 6860 0 1 {name=l638 lab=vss}
+T {1:1 out of the pb_fb diode: x48, about 0.25 mA a side in M11} 540 6910 0 0 0.2 0.2 {}
+T {return loop: the main half's M1 drain held at the replica's, so M13/M14 take the DAC's common-mode current} 0 7050 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 7160 0 0 {name=RHP w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 7130 0 1 {name=l639 lab=d1p}
+C {lab_pin.sym} 0 7190 0 1 {name=l640 lab=d1cm}
+T {20 kohm sense, far above the d1 impedance} -60 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 7160 0 0 {name=RHN w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 7130 0 1 {name=l641 lab=d1n}
+C {lab_pin.sym} 300 7190 0 1 {name=l642 lab=d1cm}
+T {matches RHP} 240 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 7160 0 0 {name=MH5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 7130 0 1 {name=l643 lab=vdd}
+C {lab_pin.sym} 580 7160 0 0 {name=l644 lab=pbias}
+C {lab_pin.sym} 620 7190 0 1 {name=l645 lab=htail}
+C {lab_pin.sym} 620 7160 0 1 {name=l646 lab=vdd}
+T {tail, about 1.5 uA: with CH, sets the loop's crossing} 540 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 7160 0 0 {name=MH1 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 7130 0 1 {name=l647 lab=htail}
+C {lab_pin.sym} 880 7160 0 0 {name=l648 lab=d1r}
+C {lab_pin.sym} 920 7190 0 1 {name=l649 lab=ha}
+C {lab_pin.sym} 920 7160 0 1 {name=l650 lab=htail}
+T {weak inversion: the output reaches above 0.5 V at a 0.3 V input; 64 um2 for offset} 840 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 7160 0 0 {name=MH2 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 7130 0 1 {name=l651 lab=htail}
+C {lab_pin.sym} 1180 7160 0 0 {name=l652 lab=d1cm}
+C {lab_pin.sym} 1220 7190 0 1 {name=l653 lab=vy}
+C {lab_pin.sym} 1220 7160 0 1 {name=l654 lab=htail}
+T {matched to MH1; d1 above d1r lowers vy} 1140 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 7160 0 0 {name=MH3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 7130 0 1 {name=l655 lab=ha}
+C {lab_pin.sym} 1480 7160 0 0 {name=l656 lab=ha}
+C {lab_pin.sym} 1520 7190 0 1 {name=l657 lab=vss}
+C {lab_pin.sym} 1520 7160 0 1 {name=l658 lab=vss}
+T {mirror load in weak inversion: vy goes down to 0.15 V, where MY1 turns off at ff_hot} 1440 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 7160 0 0 {name=MH4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 7130 0 1 {name=l659 lab=vy}
+C {lab_pin.sym} 1780 7160 0 0 {name=l660 lab=ha}
+C {lab_pin.sym} 1820 7190 0 1 {name=l661 lab=vss}
+C {lab_pin.sym} 1820 7160 0 1 {name=l662 lab=vss}
+T {matched to MH3} 1740 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 7160 0 0 {name=CH model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 7130 0 1 {name=l663 lab=vy}
+C {lab_pin.sym} 2100 7190 0 1 {name=l664 lab=vss}
+T {about 5 pF dominant pole, crossing near a fifth of the servo's} 2040 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7420 0 0 {name=MY1 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7390 0 1 {name=l665 lab=yd}
+C {lab_pin.sym} -20 7420 0 0 {name=l666 lab=vy}
+C {lab_pin.sym} 20 7450 0 1 {name=l667 lab=vss}
+C {lab_pin.sym} 20 7420 0 1 {name=l668 lab=vss}
+T {amplifier's share into the nb_ls diode, 70 to 200 uA} -60 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 7420 0 0 {name=MYD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 7390 0 1 {name=l669 lab=vdd}
+C {lab_pin.sym} 280 7420 0 0 {name=l670 lab=yd}
+C {lab_pin.sym} 320 7450 0 1 {name=l671 lab=yd}
+C {lab_pin.sym} 320 7420 0 1 {name=l672 lab=vdd}
+T {diode, as MXD} 240 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 7420 0 0 {name=MYL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 7390 0 1 {name=l673 lab=vdd}
+C {lab_pin.sym} 580 7420 0 0 {name=l674 lab=yd}
+C {lab_pin.sym} 620 7450 0 1 {name=l675 lab=nb_ls}
+C {lab_pin.sym} 620 7420 0 1 {name=l676 lab=vdd}
+T {1:1 into the nb_ls diode} 540 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 7420 0 0 {name=MPLM l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 7390 0 1 {name=l677 lab=vdd}
+C {lab_pin.sym} 880 7420 0 0 {name=l678 lab=pbias}
+C {lab_pin.sym} 920 7450 0 1 {name=l679 lab=nb_ls}
+C {lab_pin.sym} 920 7420 0 1 {name=l680 lab=vdd}
+T {0.56 of MPL: the base, under the least the DAC leaves} 840 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 7420 0 0 {name=MXLM l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 7390 0 1 {name=l681 lab=vdd}
+C {lab_pin.sym} 1180 7420 0 0 {name=l682 lab=xd}
+C {lab_pin.sym} 1220 7450 0 1 {name=l683 lab=nb_ls}
+C {lab_pin.sym} 1220 7420 0 1 {name=l684 lab=vdd}
+T {0.63 of MXL: the drain control's share in the base} 1140 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 7420 0 0 {name=MNLM l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 7390 0 1 {name=l685 lab=nb_ls}
+C {lab_pin.sym} 1480 7420 0 0 {name=l686 lab=nb_ls}
+C {lab_pin.sym} 1520 7450 0 1 {name=l687 lab=vss}
+C {lab_pin.sym} 1520 7420 0 1 {name=l688 lab=vss}
+T {1:6 of M13/M14, as MNL} 1440 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 7420 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 7390 0 1 {name=l689 lab=d1p}
+C {lab_pin.sym} 1800 7450 0 1 {name=l690 lab=vss}
+T {wiring from the core's d1p, about 40 um} 1740 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 7420 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 7390 0 1 {name=l691 lab=d1n}
+C {lab_pin.sym} 2100 7450 0 1 {name=l692 lab=vss}
+T {matches CWP} 2040 7470 0 0 0.2 0.2 {}
