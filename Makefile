@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem; keep it inside the build so an empty HOME works
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists deps model test sim typical crossings core-rc carrier-study clean
+.PHONY: all netlists deps model test sim typical crossings core-rc carrier-study wire-loads clean
 
 all: typical
 
@@ -52,6 +52,13 @@ build/layout/core.gds: layout/core.tcl
 # xschem comments out the .subckt lines of a top cell; restore them and drop each leaf's .end
 build/netlist/core.spice: spice/core.spice build/netlist/gm_stage.spice build/netlist/injection.spice build/netlist/quad.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# The drawn core's wiring capacitance per net, for the benches that run its schematic leaves. Run it
+# again whenever the core is redrawn: the output is committed, and a test compares it with a fresh one.
+WIRE_LOADS := spice/wire_loads.spice
+wire-loads: deps netlists layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m meas.wire_loads build/extracted/core.spice build/netlist/core.spice $(WIRE_LOADS)
 
 # the committed plots, the layout picture and the results tables of README.md and doc/datasheet.md,
 # from the last whole run and doc/gain_sweep.txt

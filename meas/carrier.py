@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, probes, raw, spectrum
+from . import ngspice, probes, raw, spectrum, wire_loads
 from .errors import MeasurementError, command
 from .post import IF_HZ, WINDOW, check_settled, header_and_netlist, run_folder, show, supply_volts, window_mean
 
@@ -50,13 +50,16 @@ def code_lines(code):
 
 def head():
     header, netlist = header_and_netlist()
-    # the extracted core comes in the netlist, the schematic core from its own file
-    core = [] if ngspice.defines(netlist, "core") else [f'.include "{ROOT}/spice/core.spice"']
+    # The extracted core comes in the netlist with its wiring. The schematic leaves get the drawn core's
+    # wire loads in a copy of the netlist, since the files that LVS compares must stay without them.
+    if ngspice.defines(netlist, "core"):
+        cells = [f'.include "{netlist}"']
+    else:
+        cells = [f'.include "{wire_loads.LOADS}"', f'.include "{wire_loads.attached(netlist)}"']
     return "\n".join([
         "* carrier",
         f'.include "{header}"',
-        f'.include "{netlist}"',
-        *core,
+        *cells,
         f'.include "{ROOT}/spice/mixer.spice"',
         f'.include "{ROOT}/benches/ports.inc"',
         "vsupply vdd 0 {vdd}",
