@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import carrier, wire_loads
+from meas import carrier, carrier_study, wire_loads
 from meas.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,10 +155,13 @@ def test_attach_refuses_a_cell_defined_twice():
         wire_loads.attach(leaves() + leaves(), core(), generate())
 
 
+def project_leaves():
+    return (ROOT / "build" / "netlist" / "core.spice").read_text().split(".ends core\n")[1]
+
+
 def test_carrier_deck_loads_only_the_schematic_leaves(tmp_path, monkeypatch):
-    schematic = (ROOT / "build" / "netlist" / "core.spice").read_text()
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(schematic.split(".ends core\n")[1])
+    netlist.write_text(project_leaves())
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -173,6 +176,13 @@ def test_carrier_deck_loads_only_the_schematic_leaves(tmp_path, monkeypatch):
     wired.unlink()
     deck = carrier.head()
     assert f'.include "{netlist}"' in deck and "wire_loads" not in deck and not wired.exists()
+
+
+@pytest.mark.parametrize("group", sorted(carrier_study.GROUPS))
+def test_loads_fit_the_carrier_study_netlists(group):
+    quiet = carrier_study.quiet(project_leaves(), carrier_study.GROUPS[group])
+    text = wire_loads.attach(quiet, (ROOT / "spice" / "core.spice").read_text(), wire_loads.LOADS.read_text())
+    assert text.count("xwire_loads") == 2
 
 
 def test_committed_loads_are_those_of_the_drawn_core():
