@@ -69,12 +69,12 @@ C {lab_pin.sym} 620 490 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 620 460 0 1 {name=l30 lab=vss}
 T {kicks pbias low at power-up} 540 510 0 0 0.2 0.2 {}
 T {core mirror references} 0 810 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MNF l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MNF l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l31 lab=pb_fb}
 C {lab_pin.sym} -20 920 0 0 {name=l32 lab=nbias}
 C {lab_pin.sym} 20 950 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 920 0 1 {name=l34 lab=vss}
-T {36 uA base into the pb_fb diode; MX2 adds the drain control's share} -60 970 0 0 0.2 0.2 {}
+T {25 uA constant-gm base into the pb_fb diode; MX2 adds the drain control's share, MNB2 the vdd/R share} -60 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 920 0 0 {name=MPF l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 280 920 0 0 {name=l36 lab=pb_fb}
@@ -93,18 +93,18 @@ C {lab_pin.sym} 880 920 0 0 {name=l44 lab=pb_inj}
 C {lab_pin.sym} 920 950 0 1 {name=l45 lab=pb_inj}
 C {lab_pin.sym} 920 920 0 1 {name=l46 lab=vdd}
 T {1:24 of M7, one finger} 840 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MPL l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MPL l=1u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 890 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1180 920 0 0 {name=l48 lab=pbias}
 C {lab_pin.sym} 1220 950 0 1 {name=l49 lab=nb_lsr}
 C {lab_pin.sym} 1220 920 0 1 {name=l50 lab=vdd}
-T {108 uA base into the replica's nb_lsr diode; MXL adds the drain control's share} 1140 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 920 0 0 {name=MNL l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 25 uA base into the replica's nb_lsr diode; MXL adds the drain control's share} 1140 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 920 0 0 {name=MNL l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 890 0 1 {name=l51 lab=nb_lsr}
 C {lab_pin.sym} 1480 920 0 0 {name=l52 lab=nb_lsr}
 C {lab_pin.sym} 1520 950 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1520 920 0 1 {name=l54 lab=vss}
-T {1:6 of M13, one finger; drives M13R only} 1440 970 0 0 0.2 0.2 {}
+T {1:3 of M13R and 1:24 of M13, one finger; drives M13R only} 1440 970 0 0 0.2 0.2 {}
 T {dac unit current} 0 1270 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1380 0 0 {name=RD1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1350 0 1 {name=l55 lab=vdd}
@@ -126,13 +126,10 @@ C {sg13g2_pr/rppd.sym} 1200 1380 0 0 {name=RD5 w=0.5u l=20u model=rppd body=vss 
 C {lab_pin.sym} 1200 1350 0 1 {name=l63 lab=div4}
 C {lab_pin.sym} 1200 1410 0 1 {name=l64 lab=div5}
 T {divider unit, matches RD1} 1140 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 1380 0 0 {name=RD6A w=0.5u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 1380 0 0 {name=RD6 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1350 0 1 {name=l65 lab=div5}
-C {lab_pin.sym} 1500 1410 0 1 {name=l66 lab=dtgt}
-T {RD6A and RD6B make one divider unit; the tap dtgt sits at 0.285 vdd} 1440 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 1380 0 0 {name=RD6B w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1650 1350 0 1 {name=l601 lab=dtgt}
-C {lab_pin.sym} 1650 1410 0 1 {name=l602 lab=div6}
+C {lab_pin.sym} 1500 1410 0 1 {name=l66 lab=div6}
+T {divider unit, matches RD1} 1440 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1380 0 0 {name=RD7 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1350 0 1 {name=l67 lab=div6}
 C {lab_pin.sym} 1800 1410 0 1 {name=l68 lab=vdac}
@@ -373,12 +370,12 @@ C {sg13g2_pr/rsil.sym} 1800 3600 0 0 {name=RFR8 w=2u l=15u model=rsil body=vss s
 C {lab_pin.sym} 1800 3570 0 1 {name=l213 lab=rf7}
 C {lab_pin.sym} 1800 3630 0 1 {name=l214 lab=rf8}
 T {RF copy} 1740 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=M13R l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=M13R l=0.3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3570 0 1 {name=l215 lab=vcm_if}
 C {lab_pin.sym} 2080 3600 0 0 {name=l216 lab=nb_lsr}
 C {lab_pin.sym} 2120 3630 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 2120 3600 0 1 {name=l218 lab=vss}
-T {1:8 of M13} 2040 3650 0 0 0.2 0.2 {}
+T {1:8 of M13; three fingers of MNL's 1 um, so the two level-shift mirrors keep their 1:1 ratio} 2040 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3860 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3830 0 1 {name=l219 lab=d1r}
 C {lab_pin.sym} 0 3890 0 1 {name=l220 lab=vss}
@@ -396,10 +393,10 @@ C {lab_pin.sym} 20 4320 0 1 {name=l226 lab=vdd}
 T {tail, about 3 uA: low gm keeps the loop slow} -60 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4320 0 0 {name=MQ1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 4290 0 1 {name=l227 lab=qtail}
-C {lab_pin.sym} 280 4320 0 0 {name=l228 lab=dtgt}
+C {lab_pin.sym} 280 4320 0 0 {name=l228 lab=dv}
 C {lab_pin.sym} 320 4350 0 1 {name=l229 lab=qa}
 C {lab_pin.sym} 320 4320 0 1 {name=l230 lab=qtail}
-T {8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target dtgt, M1's Vdsat plus the crest swing with margin} 240 4370 0 0 0.2 0.2 {}
+T {8u/1u in weak inversion, low |Vgs| at a 0.3 V input; target dv, M1's Vdsat plus the crest swing with margin} 240 4370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4320 0 0 {name=MQ2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4290 0 1 {name=l231 lab=qtail}
 C {lab_pin.sym} 580 4320 0 0 {name=l232 lab=d1r}
@@ -422,19 +419,19 @@ C {sg13g2_pr/cap_cmim.sym} 1500 4320 0 0 {name=CQ model=cap_cmim w=60u l=60u m=1
 C {lab_pin.sym} 1500 4290 0 1 {name=l243 lab=vx}
 C {lab_pin.sym} 1500 4350 0 1 {name=l244 lab=vss}
 T {about 5 pF dominant pole: settles in 0.3 us with no overshoot, below the servo} 1440 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4320 0 0 {name=MX1 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4320 0 0 {name=MX1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 4290 0 1 {name=l245 lab=xd}
 C {lab_pin.sym} 1780 4320 0 0 {name=l246 lab=vx}
 C {lab_pin.sym} 1820 4350 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 1820 4320 0 1 {name=l248 lab=vss}
-T {extra level-shift current, about 150 uA at tt; x6 in M13R and in the main nb_ls base} 1740 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4320 0 0 {name=MXD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {extra level-shift current, about 40 uA at tt; x24 in M13 through M13R and the main nb_ls base} 1740 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4320 0 0 {name=MXD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 4290 0 1 {name=l249 lab=vdd}
 C {lab_pin.sym} 2080 4320 0 0 {name=l250 lab=xd}
 C {lab_pin.sym} 2120 4350 0 1 {name=l251 lab=xd}
 C {lab_pin.sym} 2120 4320 0 1 {name=l252 lab=vdd}
 T {diode of the extra-current mirror} 2040 4370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4580 0 0 {name=MXL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4580 0 0 {name=MXL l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4550 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} -20 4580 0 0 {name=l254 lab=xd}
 C {lab_pin.sym} 20 4610 0 1 {name=l255 lab=nb_lsr}
@@ -445,7 +442,7 @@ C {lab_pin.sym} 320 4550 0 1 {name=l257 lab=pb_fb}
 C {lab_pin.sym} 280 4580 0 0 {name=l258 lab=vx}
 C {lab_pin.sym} 320 4610 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 320 4580 0 1 {name=l260 lab=vss}
-T {1:8 of MX1 out of the pb_fb diode: x48 in M11 equals the x6 in M13, so M9 keeps its current} 240 4630 0 0 0.2 0.2 {}
+T {1:2 of MX1 out of the pb_fb diode: x48 in M11 equals the x24 in M13, so M9 keeps its current} 240 4630 0 0 0.2 0.2 {}
 T {common-mode servo} 0 4930 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 5040 0 0 {name=RSP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5010 0 1 {name=l261 lab=ifp}
@@ -632,12 +629,12 @@ C {lab_pin.sym} 2100 6530 0 1 {name=l625 lab=rf15}
 C {lab_pin.sym} 2100 6590 0 1 {name=l626 lab=vcm_if}
 T {RF copy} 2040 6610 0 0 0.2 0.2 {}
 T {follower share that follows vdd/R} 0 6750 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6860 0 0 {name=MPB l=0.3u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6860 0 0 {name=MPB l=0.3u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6830 0 1 {name=l627 lab=vdd}
 C {lab_pin.sym} -20 6860 0 0 {name=l628 lab=pq}
 C {lab_pin.sym} 20 6890 0 1 {name=l629 lab=sb}
 C {lab_pin.sym} 20 6860 0 1 {name=l630 lab=vdd}
-T {1/25 of MPQ, about 5 uA at every corner} -60 6910 0 0 0.2 0.2 {}
+T {1/5.9 of MPQ, about 22 uA at every corner} -60 6910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 6860 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 6830 0 1 {name=l631 lab=sb}
 C {lab_pin.sym} 280 6860 0 0 {name=l632 lab=sb}
@@ -649,7 +646,7 @@ C {lab_pin.sym} 620 6830 0 1 {name=l635 lab=pb_fb}
 C {lab_pin.sym} 580 6860 0 0 {name=l636 lab=sb}
 C {lab_pin.sym} 620 6890 0 1 {name=l637 lab=vss}
 C {lab_pin.sym} 620 6860 0 1 {name=l638 lab=vss}
-T {1:1 out of the pb_fb diode: x48, about 0.25 mA a side in M11} 540 6910 0 0 0.2 0.2 {}
+T {1:1 out of the pb_fb diode: x48, about 1 mA a side in M11: most of M9's current, so that it holds at ss_cold without excess at tt} 540 6910 0 0 0.2 0.2 {}
 T {return loop: the main half's M1 drain held at the replica's, so M13/M14 take the DAC's common-mode current} 0 7050 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 7160 0 0 {name=RHP w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 7130 0 1 {name=l639 lab=d1p}
@@ -693,42 +690,42 @@ C {sg13g2_pr/cap_cmim.sym} 2100 7160 0 0 {name=CH model=cap_cmim w=60u l=60u m=1
 C {lab_pin.sym} 2100 7130 0 1 {name=l663 lab=vy}
 C {lab_pin.sym} 2100 7190 0 1 {name=l664 lab=vss}
 T {about 5 pF dominant pole, crossing near a fifth of the servo's} 2040 7210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 7420 0 0 {name=MY1 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7420 0 0 {name=MY1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7390 0 1 {name=l665 lab=yd}
 C {lab_pin.sym} -20 7420 0 0 {name=l666 lab=vy}
 C {lab_pin.sym} 20 7450 0 1 {name=l667 lab=vss}
 C {lab_pin.sym} 20 7420 0 1 {name=l668 lab=vss}
-T {amplifier's share into the nb_ls diode, 70 to 200 uA} -60 7470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 7420 0 0 {name=MYD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {amplifier's share into the nb_ls diode, 15 to 50 uA} -60 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 7420 0 0 {name=MYD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 7390 0 1 {name=l669 lab=vdd}
 C {lab_pin.sym} 280 7420 0 0 {name=l670 lab=yd}
 C {lab_pin.sym} 320 7450 0 1 {name=l671 lab=yd}
 C {lab_pin.sym} 320 7420 0 1 {name=l672 lab=vdd}
 T {diode, as MXD} 240 7470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 7420 0 0 {name=MYL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 7420 0 0 {name=MYL l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 7390 0 1 {name=l673 lab=vdd}
 C {lab_pin.sym} 580 7420 0 0 {name=l674 lab=yd}
 C {lab_pin.sym} 620 7450 0 1 {name=l675 lab=nb_ls}
 C {lab_pin.sym} 620 7420 0 1 {name=l676 lab=vdd}
 T {1:1 into the nb_ls diode} 540 7470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 7420 0 0 {name=MPLM l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 7420 0 0 {name=MPLM l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 7390 0 1 {name=l677 lab=vdd}
 C {lab_pin.sym} 880 7420 0 0 {name=l678 lab=pbias}
 C {lab_pin.sym} 920 7450 0 1 {name=l679 lab=nb_ls}
 C {lab_pin.sym} 920 7420 0 1 {name=l680 lab=vdd}
-T {0.56 of MPL: the base, under the least the DAC leaves} 840 7470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 7420 0 0 {name=MXLM l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.56 of MPL: the base, under the least that the DAC leaves} 840 7470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 7420 0 0 {name=MXLM l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 7390 0 1 {name=l681 lab=vdd}
 C {lab_pin.sym} 1180 7420 0 0 {name=l682 lab=xd}
 C {lab_pin.sym} 1220 7450 0 1 {name=l683 lab=nb_ls}
 C {lab_pin.sym} 1220 7420 0 1 {name=l684 lab=vdd}
 T {0.63 of MXL: the drain control's share in the base} 1140 7470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 7420 0 0 {name=MNLM l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 7420 0 0 {name=MNLM l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 7390 0 1 {name=l685 lab=nb_ls}
 C {lab_pin.sym} 1480 7420 0 0 {name=l686 lab=nb_ls}
 C {lab_pin.sym} 1520 7450 0 1 {name=l687 lab=vss}
 C {lab_pin.sym} 1520 7420 0 1 {name=l688 lab=vss}
-T {1:6 of M13/M14, as MNL} 1440 7470 0 0 0.2 0.2 {}
+T {1:24 of M13/M14, as MNL} 1440 7470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 7420 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 7390 0 1 {name=l689 lab=d1p}
 C {lab_pin.sym} 1800 7450 0 1 {name=l690 lab=vss}
@@ -737,3 +734,16 @@ C {sg13g2_pr/cap_cpara.sym} 2100 7420 0 0 {name=CWN model=cparasitic C=5f spicep
 C {lab_pin.sym} 2100 7390 0 1 {name=l691 lab=d1n}
 C {lab_pin.sym} 2100 7450 0 1 {name=l692 lab=vss}
 T {matches CWP} 2040 7470 0 0 0.2 0.2 {}
+T {M1 drain target from M1's own threshold} 0 7650 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7760 0 0 {name=MS l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7730 0 1 {name=l700 lab=vdd}
+C {lab_pin.sym} -20 7760 0 0 {name=l701 lab=vcm_if}
+C {lab_pin.sym} 20 7790 0 1 {name=l702 lab=dv}
+C {lab_pin.sym} 20 7760 0 1 {name=l703 lab=vss}
+T {M1's fingers, so dv = vcm_if less a threshold: M1's Vdsat plus about 0.125 V at every corner} -60 7810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 7760 0 0 {name=MSK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 7730 0 1 {name=l704 lab=dv}
+C {lab_pin.sym} 280 7760 0 0 {name=l705 lab=nbias}
+C {lab_pin.sym} 320 7790 0 1 {name=l706 lab=vss}
+C {lab_pin.sym} 320 7760 0 1 {name=l707 lab=vss}
+T {about 1 uA: MS sits far below threshold, where its Vgs falls with temperature as M1's Vdsat rises} 240 7810 0 0 0.2 0.2 {}
