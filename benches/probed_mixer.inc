@@ -1,7 +1,7 @@
 * The mixer's blocks wired as in the mixer subcircuit, with probes added: Middlebrook injection
-* at the follower gates, at the LO bias and at MND's gate in the DAC mirror, ammeters at the quad outputs
+* at the follower gates and at the LO bias, ammeters at the quad outputs
 
-.param follow_vac=0 follow_iac=0 servo_vac=0 servo_iac=0 dac_vac=0 dac_iac=0
+.param follow_vac=0 follow_iac=0 servo_vac=0 servo_iac=0
 
 .include ../spice/core.spice
 xcore ifp ifn d1p d1n fgp fgn lgp lgn outp outn pb_fb nb_ls pb_inj vdd 0 core
@@ -11,13 +11,10 @@ ifollow_p 0 fgp dc 0 ac {follow_iac}
 ifollow_n 0 fgn dc 0 ac {follow_iac} 180
 vout_p outp outp_load 0
 vout_n outn outn_load 0
-xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac nb_mnd vlo_p vlo_n vcm_if cal_en cal_dir bias
-* MND's gate (forward side) from the DAC mirror amplifier's output nb_dac (return side, with CT, MDR and the units)
-vdacloop nb_mnd nb_dac dc 0 ac {dac_vac}
-idacloop 0 nb_mnd dc 0 ac {dac_iac}
+xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls pb_dac pc_dac vlo_p vlo_n vcm_if cal_en cal_dir bias
 vservo_p vlo_gate_p vlo_p dc 0 ac {servo_vac}
 vservo_n vlo_gate_n vlo_n dc 0 ac {servo_vac}
 iservo_p 0 vlo_gate_p dc 0 ac {servo_iac}
 iservo_n 0 vlo_gate_n dc 0 ac {servo_iac}
-xdac t4 t3 t2 t1 t0 d1p d1n nb_dac vdd 0 trim_dac
+xdac t4 t3 t2 t1 t0 d1p d1n pb_dac pc_dac vdd 0 trim_dac
 xac lop lon lgp lgn outp_load outn_load rfp rfn vlo_gate_p vlo_gate_n 0 ac_coupling

@@ -48,8 +48,8 @@ def blocks(drive):
         "vcal_en cal_en 0 {cal_enable*vdd}",
         "vcal_dir cal_dir 0 dc 0",
         "xcore ifp ifn d1p d1n d1p d1n lgp lgn outp outn pb_fb nb_ls pb_inj vdd 0 core",
-        "xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls nb_dac nb_dac vlo_p vlo_n vcm_if cal_en cal_dir bias",
-        "xdac t4 t3 t2 t1 t0 d1p d1n nb_dac vdd 0 trim_dac",
+        "xbias vdd 0 ifp ifn pb_fb pb_inj nb_ls pb_dac pc_dac vlo_p vlo_n vcm_if cal_en cal_dir bias",
+        "xdac t4 t3 t2 t1 t0 d1p d1n pb_dac pc_dac vdd 0 trim_dac",
     ])
 
 

@@ -196,8 +196,7 @@ def s11():
 
 def loop_margin(stem):
     folder = run_folder()
-    names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)"),
-             "dac_loop": ("v(nb_mnd)", "v(nb_dac)", "i(vdacloop)")}[stem]
+    names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)")}[stem]
     forward, returned, branch = names
     voltage = raw.read(folder / f"{stem}_voltage.raw").plot("ac")
     current = raw.read(folder / f"{stem}_current.raw").plot("ac")
@@ -212,9 +211,9 @@ def loop_margin(stem):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop|dac_loop")
+        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop")
     what = argv[1]
-    if what in ("loop", "cm_loop", "dac_loop"):
+    if what in ("loop", "cm_loop"):
         loop_margin(what)
     else:
         {"conversion": conversion, "gain_sweep": gain_sweep, "p1db": p1db, "s11": s11}[what]()

@@ -11,8 +11,8 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=ifn}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=pb_fb}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=pb_inj}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=nb_ls}
-C {iopin.sym} -400 -460 0 0 {name=p8 lab=nb_dac}
-C {iopin.sym} -400 -440 0 0 {name=p9 lab=nb_mnd}
+C {iopin.sym} -400 -460 0 0 {name=p8 lab=pb_dac}
+C {iopin.sym} -400 -440 0 0 {name=p9 lab=pc_dac}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=vlo_p}
 C {iopin.sym} -400 -400 0 0 {name=p11 lab=vlo_n}
 C {iopin.sym} -400 -380 0 0 {name=p12 lab=vcm_if}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 280 920 0 0 {name=l36 lab=pb_fb}
 C {lab_pin.sym} 320 950 0 1 {name=l37 lab=pb_fb}
 C {lab_pin.sym} 320 920 0 1 {name=l38 lab=vdd}
 T {1:48 of M11, one finger} 240 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 920 0 0 {name=MNI l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 920 0 0 {name=MNI l=1u w=6.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 890 0 1 {name=l39 lab=pb_inj}
 C {lab_pin.sym} 580 920 0 0 {name=l40 lab=nbias}
 C {lab_pin.sym} 620 950 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 620 920 0 1 {name=l42 lab=vss}
-T {62.5 uA into the pb_inj diode} 540 970 0 0 0.2 0.2 {}
+T {42 uA into the pb_inj diode: M7/M8 carry 1.0 mA, since the DAC's 0.47 mA now flows into d1 and M1 keeps its 3.2 mA} 540 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 920 0 0 {name=MPI l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 890 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 880 920 0 0 {name=l44 lab=pb_inj}
@@ -171,77 +171,35 @@ C {lab_pin.sym} 1500 1610 0 1 {name=l91 lab=ngdac}
 C {lab_pin.sym} 1500 1670 0 1 {name=l92 lab=vss}
 T {dominant pole of the dac loop} 1440 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1640 0 0 {name=MNR l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1610 0 1 {name=l93 lab=pdac}
+C {lab_pin.sym} 1820 1610 0 1 {name=l93 lab=pc_dac}
 C {lab_pin.sym} 1780 1640 0 0 {name=l94 lab=ngdac}
 C {lab_pin.sym} 1820 1670 0 1 {name=l95 lab=vrdac}
 C {lab_pin.sym} 1820 1640 0 1 {name=l96 lab=vss}
 T {forces vdd/8 across RDAC and RDACP} 1740 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=42.3u model=rsil body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=40.6u model=rsil body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2100 1610 0 1 {name=l97 lab=vrdac}
 C {lab_pin.sym} 2100 1670 0 1 {name=l98 lab=vrdm}
-T {a quarter of the dac reference, 600 ohm; I = vdd/8/R = 61 uA sets the 0.69 mV step} 2040 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {a quarter of the dac reference, 570 ohm; I = vdd/8/R = 63 uA sets the 0.68 mV step} 2040 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=12.95u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1870 0 1 {name=l99 lab=vrdm}
 C {lab_pin.sym} 0 1930 0 1 {name=l100 lab=vss}
-T {three quarters, 1.8 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance} -60 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=MPD l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three quarters, 1.7 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance} -60 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=MPD l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 280 1900 0 0 {name=l102 lab=pdac}
-C {lab_pin.sym} 320 1930 0 1 {name=l103 lab=pdac}
+C {lab_pin.sym} 280 1900 0 0 {name=l102 lab=pb_dac}
+C {lab_pin.sym} 320 1930 0 1 {name=l103 lab=adac}
 C {lab_pin.sym} 320 1900 0 1 {name=l104 lab=vdd}
-T {diode of the dac mirror} 240 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MPM l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1870 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 580 1900 0 0 {name=l106 lab=pdac}
-C {lab_pin.sym} 620 1930 0 1 {name=l107 lab=ydac}
-C {lab_pin.sym} 620 1900 0 1 {name=l108 lab=vdd}
-T {1:1 copy into MND} 540 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MSR l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1870 0 1 {name=l109 lab=ydac}
-C {lab_pin.sym} 880 1900 0 0 {name=l110 lab=vdd}
-C {lab_pin.sym} 920 1930 0 1 {name=l111 lab=xdac}
-C {lab_pin.sym} 920 1900 0 1 {name=l112 lab=vss}
-T {copy of the four-unit steering switch, on: MND's drain sits as far below ydac as a unit's below d1} 840 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MND l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1870 0 1 {name=l113 lab=xdac}
-C {lab_pin.sym} 1180 1900 0 0 {name=l114 lab=nb_mnd}
-C {lab_pin.sym} 1220 1930 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1220 1900 0 1 {name=l116 lab=vss}
-T {four dac units, 4 x 15 uA; its gate is set by MT1 to MT5, not by a diode; its own port nb_mnd, joined to nb_dac in the mixer, so the dac_loop bench can break the loop there} 1140 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=MT5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1870 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 1480 1900 0 0 {name=l118 lab=pbias}
-C {lab_pin.sym} 1520 1930 0 1 {name=l119 lab=ttail}
-C {lab_pin.sym} 1520 1900 0 1 {name=l120 lab=vdd}
-T {amplifier tail, about 10 uA, as the dac loop} 1440 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MT1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1870 0 1 {name=l121 lab=ttail}
-C {lab_pin.sym} 1780 1900 0 0 {name=l122 lab=ydac}
-C {lab_pin.sym} 1820 1930 0 1 {name=l123 lab=tout_b}
-C {lab_pin.sym} 1820 1900 0 1 {name=l124 lab=ttail}
-T {input pair as MQ1, weak inversion at a 0.3 V input; senses ydac} 1740 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1900 0 0 {name=MT2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1870 0 1 {name=l125 lab=ttail}
-C {lab_pin.sym} 2080 1900 0 0 {name=l126 lab=div6}
-C {lab_pin.sym} 2120 1930 0 1 {name=l127 lab=nb_dac}
-C {lab_pin.sym} 2120 1900 0 1 {name=l128 lab=ttail}
-T {matched to MT1; holds ydac at vdd/4, the d1 level, so the units and MND see one drain voltage} 2040 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MT3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l129 lab=tout_b}
-C {lab_pin.sym} -20 2160 0 0 {name=l130 lab=tout_b}
-C {lab_pin.sym} 20 2190 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 20 2160 0 1 {name=l132 lab=vss}
-T {mirror load, as MA3} -60 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2160 0 0 {name=MT4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2130 0 1 {name=l133 lab=nb_dac}
-C {lab_pin.sym} 280 2160 0 0 {name=l134 lab=tout_b}
-C {lab_pin.sym} 320 2190 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 320 2160 0 1 {name=l136 lab=vss}
-T {matched to MT3} 240 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2160 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 2130 0 1 {name=l137 lab=ydac}
-C {lab_pin.sym} 600 2190 0 1 {name=l138 lab=nb_dac}
-T {Miller capacitor across MND, about 0.6 pF: the loop crosses 0 dB at 59 to 74 MHz with 75 to 82 deg of margin over the corners (dac_loop)} 540 2210 0 0 0.2 0.2 {}
+T {four dac units of 16u/1u, the reference of the unit mirror} 240 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MPDC l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 1 {name=ldac1 lab=adac}
+C {lab_pin.sym} 580 1900 0 0 {name=ldac2 lab=pc_dac}
+C {lab_pin.sym} 620 1930 0 1 {name=ldac3 lab=pb_dac}
+C {lab_pin.sym} 620 1900 0 1 {name=ldac4 lab=vdd}
+T {four cascode units as MC: MPD's drain sits where every unit's does, whatever d1 does} 540 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1900 0 0 {name=RDS w=1u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1870 0 1 {name=ldac5 lab=pb_dac}
+C {lab_pin.sym} 900 1930 0 1 {name=ldac6 lab=pc_dac}
+T {4.6 kohm: the reference current drops 0.28 to 0.30 V, so pc_dac sits that far below pb_dac and every unit keeps 40 to 80 mV above its saturation voltage while the cascode keeps 40 mV at ss_cold} 840 1950 0 0 0.2 0.2 {}
 T {quad share} 0 2510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MU5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 1 {name=l139 lab=vdd}
@@ -306,12 +264,18 @@ C {lab_pin.sym} 280 3340 0 0 {name=l176 lab=pb_inj}
 C {lab_pin.sym} 320 3370 0 1 {name=l177 lab=d1r}
 C {lab_pin.sym} 320 3340 0 1 {name=l178 lab=vdd}
 T {1:8 of M7} 240 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3340 0 0 {name=MDR l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3310 0 1 {name=l179 lab=d1r}
-C {lab_pin.sym} 580 3340 0 0 {name=l180 lab=nb_dac}
-C {lab_pin.sym} 620 3370 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 620 3340 0 1 {name=l182 lab=vss}
-T {two dac units, 31/16 of the mid code} 540 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3340 0 0 {name=MDR l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3310 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 580 3340 0 0 {name=l180 lab=pb_dac}
+C {lab_pin.sym} 620 3370 0 1 {name=l181 lab=adr}
+C {lab_pin.sym} 620 3340 0 1 {name=l182 lab=vdd}
+T {two dac units, 31/16 of the mid code, sourcing into d1r as the DAC does into d1} 540 3390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3860 0 0 {name=MCR l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3830 0 1 {name=ldac7 lab=adr}
+C {lab_pin.sym} 580 3860 0 0 {name=ldac8 lab=pc_dac}
+C {lab_pin.sym} 620 3890 0 1 {name=ldac9 lab=d1r}
+C {lab_pin.sym} 620 3860 0 1 {name=ldac10 lab=vdd}
+T {two cascode units, as MC} 540 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3340 0 0 {name=M3R l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3310 0 1 {name=l183 lab=vlo_r}
 C {lab_pin.sym} 880 3340 0 0 {name=l184 lab=vlo_r}

@@ -1,5 +1,4 @@
 # Writes trim_dac.sch as plain xschem text: python3 xschem/trim_dac.py > xschem/trim_dac.sch
-import sys
 
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
@@ -39,19 +38,19 @@ def pmos(name, x, y, w, l, ng, s, g, d, b, note):
     text(x + 70, y - 10, note)
 
 
-ports = ["t4", "t3", "t2", "t1", "t0", "d1p", "d1n", "nb_dac", "vdd", "vss"]
+ports = ["t4", "t3", "t2", "t1", "t0", "d1p", "d1n", "pb_dac", "pc_dac", "vdd", "vss"]
 for index, port in enumerate(ports):
     lines.append(f"C {{iopin.sym}} -400 {-600 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
-switch_unit = float(sys.argv[1]) if len(sys.argv) > 1 else 0.35
-
 for bit in range(5):
     units = 2 ** bit
+    plural = "s" if units > 1 else ""
     x = 900 * (4 - bit)
     code = f"t{bit}"
     complement = f"t{bit}_b"
+    source = f"unit{bit}"
     tail = f"tail{bit}"
-    text(x - 60, -560, f"bit {bit}, {units} unit{'s' if units > 1 else ''}")
+    text(x - 60, -560, f"bit {bit}, {units} unit{plural}")
 
     # complement of the code bit
     pmos(f"MIP{bit}", x, -420, "1u", "0.13u", 1, "vdd", code, complement, "vdd",
@@ -59,18 +58,22 @@ for bit in range(5):
     nmos(f"MIN{bit}", x, -300, "0.5u", "0.13u", 1, complement, code, "vss", "vss",
          "small inverter, static load")
 
-    # steering pair
-    switch_width = switch_unit * units
-    switch_fingers = max(1, units // 4)
-    width_text = f"{switch_width:g}u"
-    nmos(f"MSP{bit}", x - 100, -120, width_text, "0.13u", switch_fingers, "d1p", code, tail, "vss",
-         f"{switch_unit:g}u per unit, about 50 mV drop")
-    nmos(f"MSN{bit}", x + 350, -120, width_text, "0.13u", switch_fingers, "d1n", complement, tail, "vss",
-         f"matches MSP{bit}")
+    # unit sources by fingers
+    pmos(f"MU{bit}", x, -120, f"{16 * units}u", "1u", 4 * units, "vdd", "pb_dac", source, "vdd",
+         f"{units} unit{plural} of 16u/1u, 0.7 % current sigma a unit; mirrors the four-unit reference MPD")
 
-    # unit current sources by fingers
-    nmos(f"MU{bit}", x, 60, f"{4 * units}u", "1u", units, tail, "nb_dac", "vss", "vss",
-         f"{units} unit{'s' if units > 1 else ''} of 4u/1u, mirrors the 4-unit bias diode")
+    # cascode
+    pmos(f"MC{bit}", x, 60, f"{8 * units}u", "0.5u", 2 * units, source, "pc_dac", tail, "vdd",
+         "8u/0.5u a unit, wide for a small Vdsat; holds the unit's drain where MPDC holds MPD's, whatever d1 does")
+
+    # steering pair; a high bit sources into d1n, so the quad's differential current rises with the code
+    switch_width = 1.5 * units
+    switch_fingers = max(1, units // 4)
+    pmos(f"MSP{bit}", x - 100, 240, f"{switch_width:g}u", "0.13u", switch_fingers, tail, code, "d1p", "vdd",
+         "1.5u a unit, on with its gate at vss: its source sits 0.6 to 0.72 V up, enough to keep it saturated "
+         "at the d1 level and low enough to leave the cascode room at ss_cold")
+    pmos(f"MSN{bit}", x + 350, 240, f"{switch_width:g}u", "0.13u", switch_fingers, tail, complement, "d1n", "vdd",
+         f"matches MSP{bit}")
 
 # wire loads
 lines.append(f"C {{{CPARA}}} 4600 -120 0 0 {{name=C1 model=cparasitic C=5f spiceprefix=X}}")
