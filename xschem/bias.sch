@@ -196,10 +196,10 @@ C {lab_pin.sym} 580 1900 0 0 {name=ldac2 lab=pc_dac}
 C {lab_pin.sym} 620 1930 0 1 {name=ldac3 lab=pb_dac}
 C {lab_pin.sym} 620 1900 0 1 {name=ldac4 lab=vdd}
 T {four cascode units as MC: MPD's drain sits where every unit's does, whatever d1 does} 540 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1900 0 0 {name=RDS w=1u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 900 1900 0 0 {name=RDS w=0.5u l=44u model=rsil body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 900 1870 0 1 {name=ldac5 lab=pb_dac}
 C {lab_pin.sym} 900 1930 0 1 {name=ldac6 lab=pc_dac}
-T {4.6 kohm: the reference current drops 0.28 to 0.30 V, so pc_dac sits that far below pb_dac and every unit keeps 40 to 80 mV above its saturation voltage while the cascode keeps 40 mV at ss_cold} 840 1950 0 0 0.2 0.2 {}
+T {4.8 kohm of rsil: pc_dac sits 0.26 to 0.35 V below pb_dac, more when hot, as the units' saturation voltage rises, so units and cascodes keep at least 37 mV over the corners and crossings} 840 1950 0 0 0.2 0.2 {}
 T {quad share} 0 2510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MU5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 1 {name=l139 lab=vdd}
