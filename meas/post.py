@@ -206,7 +206,6 @@ def s11():
 def loop_margin(stem):
     folder = run_folder()
     names = {"loop": ("v(fgp)", "v(d1p)", "i(vfollow_p)"), "cm_loop": ("v(vlo_gate_p)", "v(vlo_p)", "i(vservo_p)"),
-             "dac_loop": ("v(nb_mnd)", "v(nb_dac)", "i(vdacloop)"),
              "return_loop": ("v(nb_ls_gate)", "v(nb_ls)", "i(vreturn)")}[stem]
     forward, returned, branch = names
     voltage = raw.read(folder / f"{stem}_voltage.raw").plot("ac")
@@ -222,9 +221,9 @@ def loop_margin(stem):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop|dac_loop|return_loop")
+        raise SystemExit("usage: python3 -m meas.post conversion|gain_sweep|p1db|s11|loop|cm_loop|return_loop")
     what = argv[1]
-    if what in ("loop", "cm_loop", "dac_loop", "return_loop"):
+    if what in ("loop", "cm_loop", "return_loop"):
         loop_margin(what)
     else:
         {"conversion": conversion, "gain_sweep": gain_sweep, "p1db": p1db, "s11": s11}[what]()
