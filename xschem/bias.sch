@@ -178,11 +178,11 @@ C {lab_pin.sym} 1780 1640 0 0 {name=l94 lab=ngdac}
 C {lab_pin.sym} 1820 1670 0 1 {name=l95 lab=vrdac}
 C {lab_pin.sym} 1820 1640 0 1 {name=l96 lab=vss}
 T {forces vdd/8 across RDAC and RDACP} 1740 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=40.6u model=rsil body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=40.44u model=rsil body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2100 1610 0 1 {name=l97 lab=vrdac}
 C {lab_pin.sym} 2100 1670 0 1 {name=l98 lab=vrdm}
 T {a quarter of the dac reference, 570 ohm; I = vdd/8/R = 63 uA sets the 0.68 mV step} 2040 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=12.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=12.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1870 0 1 {name=l99 lab=vrdm}
 C {lab_pin.sym} 0 1930 0 1 {name=l100 lab=vss}
 T {three quarters, 1.7 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance} -60 1950 0 0 0.2 0.2 {}
