@@ -63,6 +63,7 @@ foreach level -30 -22 -20 -18 -16 -14 -12 -10
   alterparam vlo_start=$vlo_try
   reset
   save time v(rfout) v(ifp) v(ifn) i(vsupply) i(edac) v(xdut.d1p) v(xdut.d1n) v(xdut.xcore.xgm.fsp) v(xdut.xcore.xgm_fsp) v(xdut.xbias.vlo_cm)
+  * meas.p1db puts the device probes of the -16 dBm run here
   tran 2p 6n 0 2p
   write p1db_{$level}.raw
   destroy

@@ -155,12 +155,12 @@ def gain_sweep():
         show(f"usb_gain_{output_mhz}mhz_db", result.upper_dbm - available)
 
 
-def p1db():
-    folder = run_folder()
+def p1db(folder=None, log="run.log"):
+    folder = folder or run_folder()
     base = if_available_dbm()
     if abs(base + 20.0) > 0.05:
         raise MeasurementError(f"the IF source gives {base:.2f} dBm, not -20 dBm")
-    cm_off = cm_off_volts(folder)
+    cm_off = cm_off_volts(folder, log)
     levels = [-30] + list(range(-22, -9, 2))
     outputs = []
     for level in levels:

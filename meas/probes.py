@@ -23,8 +23,18 @@ class Device:
     source: str
 
     @property
+    def name(self):
+        """The instance's own name as drawn, without the subcircuit prefix (MU0 for xdut.xdac.xmu0)."""
+        own = self.path.rsplit(".", 1)[-1]
+        return own[1:] if own.startswith("x") else own
+
+    def output(self, quantity):
+        """An operating-point output of the kit's PSP model: ids, vds, vdss and so on."""
+        return f"@{MOS[self.model]}.{self.path}.n{self.model}[{quantity}]"
+
+    @property
     def current(self):
-        return f"@{MOS[self.model]}.{self.path}.n{self.model}[ids]"
+        return self.output("ids")
 
 
 def subcircuits(text):
@@ -89,19 +99,22 @@ def netlist_devices(netlist, schematic_core):
     return core_devices(text)
 
 
+def between(devices, gates, node, others):
+    """The devices whose gate is in gates, with one channel end on node and the other on one of the others."""
+    found = [device for device in devices
+             if device.gate in gates and {device.drain, device.source} & {node} and {device.drain, device.source} & set(others)]
+    if not found:
+        raise MeasurementError(f"no device with its gate on {'/'.join(gates)} between {node} and {'/'.join(others)}")
+    return found
+
+
 def branch(devices, gates, node, others):
     """Current between node and the others, summed over the devices whose gate is in gates.
 
     The kit's model gives ids as the conduction current, positive whichever terminal is named
     the drain (the extracted fingers alternate), so every finger adds.
     """
-    terms = []
-    for device in devices:
-        if device.gate in gates and {device.drain, device.source} & {node} and {device.drain, device.source} & set(others):
-            terms.append(f"+{device.current}")
-    if not terms:
-        raise MeasurementError(f"no device with its gate on {'/'.join(gates)} between {node} and {'/'.join(others)}")
-    return terms
+    return [f"+{device.current}" for device in between(devices, gates, node, others)]
 
 
 def expression(terms):
@@ -116,6 +129,43 @@ def quad_side(devices, side):
 def m1_side(devices, side):
     """Current of M1 (side 'p') or M2 (side 'n')."""
     return branch(devices, (f"if{side}",), "vss", (f"d1{side}",))
+
+
+def m1_devices(devices, side):
+    """The fingers of M1 (side 'p') or M2 (side 'n')."""
+    return between(devices, (f"if{side}",), "vss", (f"d1{side}",))
+
+
+def follower_devices(devices, side):
+    """The fingers of M9 (side 'p') or M10 (side 'n'): the PMOS from the follower source to vss.
+
+    The follower source is xgm.fsp inside the schematic core and xgm_fsp in the extracted core's
+    flat netlist.
+    """
+    names = {f"xdut.xcore.xgm.fs{side}", f"xdut.xcore.xgm_fs{side}"}
+    found = [device for device in devices
+             if device.model == "sg13_lv_pmos" and {device.drain, device.source} in ({name, "vss"} for name in names)]
+    if not found:
+        raise MeasurementError(f"no PMOS between the follower source fs{side} and vss")
+    return found
+
+
+def instance_of(text, parent, cell):
+    """The name of the one instance of cell inside parent (xdac for trim_dac in mixer)."""
+    cells = subcircuits(text)
+    if parent not in cells:
+        raise MeasurementError(f"no subcircuit {parent}")
+    names = [words[0] for words in cells[parent][1] if words[-1] == cell]
+    if len(names) != 1:
+        raise MeasurementError(f"expected one instance of {cell} in {parent}, found {len(names)}")
+    return names[0]
+
+
+def dac_devices(netlist, mixer):
+    """Every MOS of the trim DAC, from its schematic netlist, named by its path under the mixer in xdut."""
+    text = Path(netlist).read_text(errors="replace")
+    path = "xdut." + instance_of(Path(mixer).read_text(errors="replace"), "mixer", "trim_dac")
+    return core_devices(text, top="trim_dac", path=path)
 
 
 def switch_pairs(devices):

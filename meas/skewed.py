@@ -51,7 +51,14 @@ def deck_text(bench, header, netlist):
         return f'.include "{path}"'
 
     body = INCLUDE.sub(absolute, "\n".join(lines[1:]))
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', body, ""])
+    # The last .param wins and ports.inc sets its own defaults (dac_cm_error=0), so the corner's
+    # parameters come again after the deck, followed by spares as signoff writes them for a plain
+    # deck against ngspice losing a parameter after one defined twice
+    again = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    if not again:
+        raise MeasurementError(f"{header}: no .param line, so not a corner header")
+    spares = ".param " + " ".join(f"spare{index}=0" for index in range(100))
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', body, *again, spares, ""])
 
 
 def run_bench(folder, bench, text):

@@ -30,6 +30,7 @@ def test_a_mismatch_header_fails():
 
 def test_deck_keeps_its_title_first_and_includes_become_absolute(tmp_path):
     header = tmp_path / "header.spice"
+    header.write_text(HEADER)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias vdd vss\n.ends\n")
     text = deck_text("conversion", header, netlist)
@@ -45,8 +46,29 @@ def test_deck_keeps_its_title_first_and_includes_become_absolute(tmp_path):
 def test_extracted_core_replaces_its_schematic(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core ifp ifn\nX0 a b c d sg13_lv_nmos w=5u l=0.13u\n.ends\n")
+    (tmp_path / "header.spice").write_text(HEADER)
     text = deck_text("conversion", tmp_path / "header.spice", netlist)
     assert not any(line.endswith('spice/core.spice"') for line in text.splitlines())
+
+
+def test_the_corner_parameters_come_again_after_the_deck_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER + ".param dac_cm_error=-0.02\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss\n.ends\n")
+    lines = deck_text("p1db", header, netlist).splitlines()
+    ports = (Path(__file__).parent.parent / "benches" / "ports.inc").as_posix()
+    assert lines.index(f'.include "{ports}"') < lines.index(".param dac_cm_error=-0.02")
+    assert lines.index(".param vdd=1.14") > lines.index(".endc")
+
+
+def test_a_header_without_parameters_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".param vdd=1.14\n", ""))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss\n.ends\n")
+    with pytest.raises(MeasurementError):
+        deck_text("p1db", header, netlist)
 
 
 @pytest.mark.parametrize("argv", [[], ["noise"], ["conversion", "p1db"]])
