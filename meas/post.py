@@ -170,11 +170,14 @@ def p1db(folder=None, log="run.log"):
     if abs(base + 20.0) > 0.05:
         raise MeasurementError(f"the IF source gives {base:.2f} dBm, not -20 dBm")
     cm_off = cm_off_volts(folder, log)
+    d1_off = printed_volts(folder, "d1_off", log)
     levels = [-30] + list(range(-22, -9, 2))
     outputs = []
     for level in levels:
         time, plot, mean, result = settled_tones(folder / f"p1db_{level}.raw", cm_off, f"{-level}dbm", 6.5e9, P1DB_WINDOW)
         outputs.append(result.upper_dbm)
+        # the return loop is held at its LO-off state in these short runs
+        show(f"d1_shift_{-level}dbm_mv", 1e3 * (mean["d1_cm_v"] - d1_off))
         if level == -16:
             inside = (time >= P1DB_WINDOW[0]) & (time <= P1DB_WINDOW[1])
             show("d1_least_v_16dbm", float(np.min(plot["v(xdut.d1p)"][inside])))
