@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation. A second
 review of the plan added four cases later, a review of the carrier and quad-current revision four
 more (rows 15 to 18), and a review of the drawn core, the model and the plan for the trim search
-and power-down fourteen more (rows 19 to 32). Rows 19 to 23 belong to the trim search and the
-power-down mode, which are not built yet, and say so. Each finding below gives the failing case, how bad it
+and power-down fourteen more (rows 19 to 32). A review of the operating points, of the drawn core
+with its wire resistance and of the model added rows 33 to 43, and a review of the plan for their
+repair rows 44 to 48. The return loop that mends rows 33, 34 and 44 to 46 was reviewed once more
+before it was built, by one reviewer, by reading and hand calculation (rows 49 to 57). Rows 19 to
+23, 36 to 42, 47 and 48 belong to work that is not built yet (the trim search, the power-down mode,
+the core's redrawn wiring and the model fitted again), and say so. Each finding below gives the failing case, how bad it
 is, what was done, and the bench or row that covers it. Benches are in ``benches/`` and rows in
 ``signoff/mixer.toml`` and its locked limits.
 
@@ -260,3 +264,163 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - Not repaired yet. With the d1 capacitors the circuit's L0 is 2.11 to 2.15 nH and the
        model's 1.16 to 1.42 nH, and model_s11 reads up to 1.7 dB worse than if_s11.
      - model_s11 against if_s11; listed in signoff/pending (model_l0).
+   * - 33
+     - The follower paid for the DAC's common-mode error: M9 = M11 - M13 - I_dac with the pins held
+       by the servo, so a DAC 20 mV low took 0.4 mA a side from M9. At ss_cold M9 fell to 0.30 mA,
+       its least current at -16 dBm was 3 uA, and the gain rose 0.76 dB with level.
+     - high
+     - The return loop holds the M1 drains at the replica's by the M13/M14 current, so M13/M14
+       carry the DAC's current and RF, M9, R0 and the follower source stay put. M9's standing
+       current is now mostly a vdd/R share (MPB, MNB, MNB2 from the quad's reference).
+     - Own rows follower_current_dac_cm and return_loop_stability; gain_change_16dbm_dac_cm
+       (stretch), every corner with the DAC common mode 20 mV either side.
+   * - 34
+     - The same split put the M1 drain at 0.16 V with the DAC 20 mV high, so M1 left saturation at
+       the IF crest (Vds - Vdsat -22 to -70 mV), and the trim DAC's units with it.
+     - high
+     - As row 33, and the drain target of row 45.
+     - Own row m1_headroom_dac_cm (p1db's -16 dBm run, least over the fingers).
+   * - 35
+     - The trim DAC's units followed d1 through triode steering switches (0.43 to 0.55 % per
+       10 mV), and each bit was one instance (mid-code step about 11 % sigma).
+     - high
+     - PMOS units from vdd with PMOS cascodes and steering switches, sourcing into d1, four times
+       the unit area; the reference diode has a cascode copy, and the DAC mirror amplifier is gone.
+     - Own row dac_d1 (the output at codes 0 and 31 for 50 mV of d1, at most 0.01 step);
+       carrier_trimmed on 30 samples; p1db prints the units' and switches' margins at -16 dBm.
+   * - 36
+     - IF S11 fails on the drawn core with its wire resistance: 26.6 ohm of wiring in series with
+       RF, -10.08 dB at ss_cold and -8.85 dB at the fast, hot, worst-case passives crossing.
+     - high
+     - Not built yet: the core's wiring is redrawn in later work. The return loop's larger M9
+       current lowers R0, so the capacitance-only margin grew (if_s11_passives).
+     - make core-rc at every corner and crossing, when the core is redrawn (signoff/pending,
+       core_rc_corners).
+   * - 37
+     - One vdd and one vss pin at one corner of the core: 10 to 12 mV of rail drop cut the
+       mirrors' currents by 6 to 8 %.
+     - medium
+     - Not built yet (the core's redrawn wiring).
+     - The rc run's branch currents against the capacitance-only ones.
+   * - 38
+     - The follower gate link is left to the level above, RG is not at M9's gates, M9/M10 and
+       M13/M14 are outside the centroid row, and the RL contact row and the M13/M14 drain stripes
+       run near their current limits.
+     - medium
+     - Not built yet (the core's redrawn wiring). The return loop raises M13/M14 to 2.4 mA (row
+       53).
+     - LVS of the core and of the mixer level; centroid_offset; the EM table in the design notes.
+   * - 39
+     - The model counts the follower loop twice on the trim line, so a fitted scale of 1.36
+       stands in and model_carrier tests the transistors' DAC.
+     - high
+     - Not built yet (the model fitted from its own block runs).
+     - model_carrier_agreement with the scale not fitted.
+   * - 40
+     - The model's L0 is 1.16 to 1.42 nH against the circuit's 2.11 to 2.15 nH.
+     - medium
+     - Not built yet (the model fitted again); listed in signoff/pending (model_l0).
+     - model_s11 within 0.5 dB of if_s11.
+   * - 41
+     - The model's follower is linear, so it compresses 2.6 dB before the transistors.
+     - medium
+     - Not built yet (the model fitted again).
+     - The model's IP1dB against the transistors' at tt.
+   * - 42
+     - Power-down as planned leaves the start-up pull-up on and bias nodes floating on large MIMs.
+     - high
+     - Not built yet (power_down). The new nodes nb_lsr, sb, vy, yd, dv, pb_dac and pc_dac join
+       the list of nodes that pd must clamp.
+     - The pd supply current and the wake bench, with the power-down.
+   * - 43
+     - make deps installed the Python packages into the first python3 on PATH, which a
+       distribution's Python refuses.
+     - medium
+     - The packages go into a virtual environment under build/venv, which every make target and
+       every bench's script uses; PYTHON_EXE stays the kit's Python.
+     - .ci/run on a clean clone with only the distribution's Python on PATH (design notes).
+   * - 44
+     - A vdd/R share alone does not hold M9: the -16 dBm input current (0.58 mA peak, all through
+       RF) leaves 0.11 mA at the trough with the DAC 20 mV low.
+     - high
+     - The return loop, plus the vdd/R share sized at ss_cold.
+     - follower_current_dac_cm and return_loop_stability at every corner; the crossings run.
+   * - 45
+     - More standing current does not hold the M1 drain, and vdd/4 already misses by 10 mV at the
+       fast, hot, low-supply crossing.
+     - medium
+     - The drain target dv comes from a copy of M1 far below threshold (MS), so it is M1's Vdsat
+       plus 0.12 to 0.17 V at every corner and crossing.
+     - m1_headroom_dac_cm at every corner; the crossings run.
+   * - 46
+     - S11 moved with the DAC common mode, since M9's current set R0.
+     - high
+     - The return loop keeps M9's current apart from the DAC.
+     - Own row if_s11_dac_cm; make core-rc when the core is redrawn.
+   * - 47
+     - Drawing the follower gate link inside the core would leave the loop bench no break point.
+     - high
+     - Not built yet (the core's redrawn wiring): the link ends at its own pin fgp.
+     - fb_stability on the extracted core; LVS of both levels.
+   * - 48
+     - A .ac of the tails with the follower gates held cannot see M9's gate.
+     - medium
+     - Not built yet (the model fitted again).
+     - model_s11 against if_s11, L0 within 10 %.
+   * - 49
+     - The first return amplifier drove the M13/M14 gates from a PMOS pair at a 0.3 V input. Its
+       output could not rise past d1 plus a PMOS threshold, 20 to 130 mV short of what M13 needs
+       at ff_hot with the DAC centred or 20 mV high.
+     - high
+     - The M13/M14 gate is a diode node again (MNLM). A base from copies of the replica's mirrors
+       (MPLM, MXLM) feeds it, and the amplifier adds its share through MY1, MYD and MYL.
+     - return_loop (its operating point prints d1 against d1r); the op runs of the design notes
+       with the DAC common mode 20 mV either side.
+   * - 50
+     - A target of 0.275 vdd buys little in use, since the loop also removes the drain's present
+       lift over the replica, and the fast, hot, low-supply crossing still fails at the crest.
+     - high
+     - The target dv from MS, a copy of M1 far below threshold (see row 45).
+     - m1_headroom_dac_cm; the crossings run.
+   * - 51
+     - The benches start each transient from an operating point that the slow loop cannot leave in
+       8 ns, so they would read the drain where the LO-off state put it.
+     - high
+     - The return amplifier's output vy is held at its LO-off value, as the servo's is. With the
+       LO running the drain then sits 3 to 6 mV above its LO-off value, about 30 uA of level
+       shift.
+     - conversion and p1db print d1_shift at each run.
+   * - 52
+     - Start-up and wake were slew-limited with the gates driven from a 1 uA amplifier.
+     - medium
+     - The diode-fed gate of row 49 gets its base current at once; the amplifier trims it.
+     - bias_startup; startup prints the loop's error 2 us after the ramp.
+   * - 53
+     - M13/M14 now carry up to 2.4 mA, past the drawn drain stripes' current limit.
+     - medium
+     - The stripes and straps are sized in the redraw of the core's wiring (row 38).
+     - The EM table of that work, at ff_hot with the DAC 20 mV high.
+   * - 54
+     - The replica's RFR was eight 30 um bars while the core draws RF as two 15 um bars, so the
+       main half would copy a replica with one bar end less.
+     - medium
+     - RFR is sixteen 15 um bars.
+     - The op runs of the design notes (M9 against eight times M9R).
+   * - 55
+     - The first amplifier's offset (about 5.7 mV sigma) would move M9 by 0.11 mA at 3 sigma.
+     - medium
+     - Inputs 16u/4u and loads 8u/4u in weak inversion.
+     - Own row return_loop_offset on 10 samples a corner.
+   * - 56
+     - Each cal_dir swap during the trim search kicks the loop, and 7 to 11 mV of drain error would
+       remain at a 300 ns sample.
+     - medium
+     - Not built yet (trim_search): the amplifier's output is held while cal_en is high, or the
+       phases are sized for the loop.
+     - The mixed-signal search bench prints nb_ls and d1cm - d1r at each sample.
+   * - 57
+     - The d1 taps to the bias cell load d1 at the mixer level, where no row sees them.
+     - low
+     - The sense resistors RHP/RHN carry 5 fF of estimated wiring each (CWP, CWN); they move to the
+       core's d1 pins when bias is drawn.
+     - if_s11_passives and carrier_trimmed with the estimated loads.

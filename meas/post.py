@@ -17,6 +17,9 @@ WINDOW = (4e-9, 8e-9)
 # The compression runs last 6 ns: the gain in 2 to 6 ns reads within 0.003 dB of 4 to 8 ns at -10 dBm
 P1DB_WINDOW = (2e-9, 6e-9)
 CM_SETTLED_MV = 2.0
+# The return loop is too slow to leave its LO-off state in a run, so a run reads the M1 drains where
+# that state holds them; the row levels (-16 dBm and below) must stay within this of it
+D1_HELD_MV = 10.0
 
 
 def run_folder():
@@ -114,6 +117,14 @@ def check_settled(mean, cm_off, label):
                                "so the servo had not settled")
 
 
+def check_held(shift_mv, label):
+    """The M1 drains' mean in the window against their LO-off level, with the return loop held."""
+    show(f"d1_shift_{label}_mv", shift_mv)
+    if abs(shift_mv) > D1_HELD_MV:
+        raise MeasurementError(f"{label}: the M1 drains sit {shift_mv:.2f} mV from their LO-off level, where the held "
+                               "return loop would not stay")
+
+
 def settled_tones(path, cm_off, label, f_lo, window=WINDOW):
     """One transient of the mixer: its window means, the IF common-mode check, and the output tones."""
     time, plot, mean = operating_point(raw.read(path), window)
@@ -135,8 +146,7 @@ def conversion():
         show(f"carrier_{label}_dbc", result.carrier_dbc)
         for key, value in mean.items():
             show(f"{key}_{label}", value)
-        # the return loop is held at its LO-off state in these short runs
-        show(f"d1_shift_{label}_mv", 1e3 * (mean["d1_cm_v"] - d1_off))
+        check_held(1e3 * (mean["d1_cm_v"] - d1_off), label)
         if label == "6g5":
             supply = window_mean(time, -plot["i(vsupply)"])
             show("pdc_mw", 1e3 * supply * supply_volts())
@@ -176,8 +186,11 @@ def p1db(folder=None, log="run.log"):
     for level in levels:
         time, plot, mean, result = settled_tones(folder / f"p1db_{level}.raw", cm_off, f"{-level}dbm", 6.5e9, P1DB_WINDOW)
         outputs.append(result.upper_dbm)
-        # the return loop is held at its LO-off state in these short runs
-        show(f"d1_shift_{-level}dbm_mv", 1e3 * (mean["d1_cm_v"] - d1_off))
+        shift_mv = 1e3 * (mean["d1_cm_v"] - d1_off)
+        if level <= -16:
+            check_held(shift_mv, f"{-level}dbm")
+        else:
+            show(f"d1_shift_{-level}dbm_mv", shift_mv)
         if level == -16:
             inside = (time >= P1DB_WINDOW[0]) & (time <= P1DB_WINDOW[1])
             show("d1_least_v_16dbm", float(np.min(plot["v(xdut.d1p)"][inside])))

@@ -11,6 +11,13 @@ so the port looks like R0 = (1/gm9 + RF) / (1 + A) in series with a small L0, wh
 gain from the pin to the follower source. This is the feedback transconductor of "Low Power Ultra
 Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), section II.
 
+The DAC sets the IF pins' DC level, so the mixer gives it vcm_if, the level of a 1:8 replica half,
+and the DAC must hold its common mode within 20 mV of it. A slow servo holds the pins' common mode
+at vcm_if by moving the LO common mode, and a second slow loop, the return loop, holds the M1 drains
+at the replica's drain by the current of the level-shift sinks M13/M14. Whatever DC current the DAC
+pushes into the pins then goes through M13/M14, while the followers' current, R0 and the M1 drain
+stay where the replica puts them.
+
 ```
  ifp/ifn --+--[gm_stage: M1/M2, M9/M10 followers, RF]--d1p/d1n--[quad M3-M6, RL]--outp/outn--[ac_coupling]--rfp/rfn --> balun
            |                                  ^        ^                  ^       |
@@ -22,10 +29,10 @@ Wideband Up-conversion Mixer in CMOS 0.13 um Technology" (IEEE MELECON 2010), se
 | Block | Source | Contents |
 |---|---|---|
 | gm_stage | xschem/gm_stage.sch | M1/M2, followers M9/M10 in their own n-wells with 150 ohm gate stops RG, their sources M11/M12, RF, level-shift sinks M13/M14 |
-| injection | xschem/injection.sch | M7/M8, 1.5 mA a side into the M1 drains |
+| injection | xschem/injection.sch | M7/M8, about 1 mA a side into the M1 drains |
 | quad | xschem/quad.sch | switches M3-M6, rsil loads |
-| bias | xschem/bias.sch (the source, edited in xschem; first typed out by a script) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, quad share of vdd/8 across rsil, control that holds the replica M1 drain at vdd/4 through the level shift, common-mode servo on the LO bias, calibration sink, DAC unit current of vdd/8 across rsil and rppd, mirrored by a device whose drain an amplifier holds at the d1 level |
-| trim_dac | xschem/trim_dac.sch (written by xschem/trim_dac.py) | 5-bit offset-binary current DAC steered to d1p or d1n |
+| bias | xschem/bias.sch (the source, edited in xschem; first typed out by a script) | constant-gm reference with start-up, mirrors, 1:8 replica giving vcm_if, quad share of vdd/8 across rsil, a follower share of the same reference, control that holds the replica M1 drain at M1's Vdsat plus about 0.14 V through the level shift, the return loop that holds the M1 drains at the replica's through M13/M14, common-mode servo on the LO bias, calibration sink, DAC reference of vdd/8 across rsil and rppd into a cascoded PMOS diode |
+| trim_dac | xschem/trim_dac.sch (written by xschem/trim_dac.py) | 5-bit offset-binary DAC of cascoded PMOS units, steered into d1p or d1n |
 | ac_coupling | xschem/ac_coupling.sch (written by xschem/ac_coupling.py) | MIM coupling of LO and RF, LO gate bias and its bypass |
 | core | spice/core.spice, drawn by layout/core.tcl | gm_stage, injection and quad, the drawn and extracted part |
 | mixer | spice/mixer.spice | core, bias, trim_dac, ac_coupling |
@@ -146,9 +153,14 @@ and the balun. The balun is two 3 nH windings with k = 0.8, each with 17.1 ohm i
 at 7.25 GHz, into 100 ohm, the same at every corner. The Python package `meas/` reads the raw files
 and prints the figures. Transients start with the common-mode servo at the LO common mode that
 two short LO-on runs find, and a run fails if the IF common mode in the FFT window is more than
-2 mV from its LO-off value.
+2 mV from its LO-off value. The return loop's amplifier output starts at its LO-off value, and
+conversion and p1db print how far the M1 drains sit from their LO-off level in each run (d1_shift).
+return_loop takes that loop's gain by double injection at the M13/M14 gates with the servo closed,
+and dac_d1 holds d1 with sources to read the trim DAC's output against the d1 level.
 
-Seven command benches write their own decks. carrier finds each sample's trim code by bisecting the
+Eight command benches write their own decks. p1db runs its deck with the follower's current and the
+Vds - Vdsat of M1/M2 and of the trim DAC's devices saved at -16 dBm, found by their terminals in the
+extracted core. carrier finds each sample's trim code by bisecting the
 calibration swing, then measures the carrier trimmed, at the code beside it and at the middle code.
 The two codes split the trimmed carrier into a part in phase with a DAC step and a part in
 quadrature, both printed in steps, and the in-phase part less the calibration's residual is what
@@ -158,9 +170,9 @@ least current of each quad half at -16 dBm. skewed_gain and skewed_p1db run conv
 on the kit's fs and sf sections. passives runs the dac_range deck at each corner with the resistor, capacitor and HBT
 sections moved to the other side of their spread. model fits the Verilog-A model from block runs
 and compares it with the transistors (below). Device currents of the extracted core are found
-by their terminals (meas/probes.py). dac_loop takes the loop gain of the trim DAC's mirror
-amplifier by double injection at MND's gate, which joins nb_dac in spice/mixer.spice for that
-reason.
+by their terminals (meas/probes.py). The benches that run the core's schematic leaves (carrier, and
+the carrier study) give them the drawn core's wiring capacitance, net by net, from
+spice/wire_loads.spice, which `make wire-loads` writes from the extracted core (meas/wire_loads.py).
 
 Several runs stay outside CI. `make crossings` runs the blocks' benches once at the crossings of the
 specification's ranges (studies/crossings.toml), and `make carrier-study` switches the mismatch of
@@ -190,7 +202,10 @@ the transistors' (doc/compression.txt).
 
 ## Use
 
-Two commands do all the set-up on a machine with the tools below:
+Two commands do all the set-up on a machine with the tools below. The project's Python packages go
+into a virtual environment, build/venv, made with the first python3 on the PATH (a distribution's
+own Python will do, and `make deps` installs its venv module from the distribution if it is
+missing), and every make target and every bench's script uses that environment:
 
 ```
 make        # netlists from xschem, the core's layout, then the whole mixer at typical: gain, power, carrier, S11
@@ -205,7 +220,7 @@ on 2 cores) remakes doc/gain_sweep.txt. CI runs `.ci/run`, which calls
 signoff/pending.
 
 The project needs ngspice, xschem, Magic, netgen, KLayout with a Python that has its klayout module
-(named by $PYTHON_EXE), OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, Python 3 (numpy, scipy, spicelib,
-pytest, matplotlib from PyPI) and `signoff`, the sign-off command installed on the machine. The last line
+(named by $PYTHON_EXE), OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with its venv module
+(numpy, scipy, spicelib, pytest, matplotlib from PyPI, into build/venv) and `signoff`, the sign-off command installed on the machine. The last line
 of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.

@@ -18,10 +18,11 @@ flowchart LR
     RFC --> RF["rfp, rfn<br/>to the balun"]
     LO["lop, lon"] --> LOC["Coupling capacitors<br/>and LO gate bias"]
     LOC -- "lgp, lgn" --> QUAD
-    BIAS["Constant-gm bias with start-up<br/>1:8 replica, LO/IF common-mode servo"]
+    BIAS["Constant-gm bias with start-up<br/>1:8 replica, LO/IF common-mode servo,<br/>return loop"]
     BIAS -- "pb_fb, nb_ls" --> GM
+    QUAD -- "d1p, d1n sensed" --> BIAS
     BIAS -- "pb_inj" --> INJ
-    BIAS -- "nb_dac" --> DAC
+    BIAS -- "pb_dac, pc_dac" --> DAC
     BIAS -- "vlo_p, vlo_n" --> LOC
     BIAS --> VCM["vcm_if<br/>to the DAC"]
 ```
@@ -29,12 +30,15 @@ flowchart LR
 The IF port is matched by feedback, not by a resistor. Each transconductor device (M1, M2) has a
 PMOS source follower that feeds its drain back to the IF pin through RF, so the pin looks like
 R0 = (1/gm9 + RF) / (1 + A) in series with a small inductance, where A is the loop gain from the pin
-to the follower source. The PMOS injection adds 1.5 mA a side at the M1 drains, so the
-transconductor runs at more current than the quad and its loads carry. The bias cell holds the
-reference, its start-up, the mirrors and a 1:8 replica of the input stage that sets vcm_if for the
-DAC. Its common-mode servo keeps the IF pins at that level with the LO running by moving the quad's
-LO common mode. The trim DAC steers a binary-weighted current into d1p or d1n to cancel the offset
-that lets the LO leak to the output.
+to the follower source. The PMOS injection adds about 1 mA a side at the M1 drains and the trim DAC
+another 0.26 mA, so the transconductor runs at more current than the quad and its loads carry. The
+bias cell holds the reference, its start-up, the mirrors and a 1:8 replica of the input stage that
+sets vcm_if for the DAC. Its common-mode servo keeps the IF pins at that level with the LO running
+by moving the quad's LO common mode, and its return loop keeps the M1 drains at the replica's
+drain by the current of M13/M14, which therefore carry any DC current that the DAC pushes into the
+pins. The replica's drain sits at M1's own saturation voltage plus about 0.14 V, from a copy of M1
+far below threshold. The trim DAC steers a binary-weighted current of cascoded PMOS units into d1p
+or d1n to cancel the offset that lets the LO leak to the output.
 
 ## Pins
 
