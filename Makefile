@@ -85,7 +85,7 @@ test: deps netlists layout model
 
 # once-off runs outside CI, recorded in doc/design-notes.md
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES := s11 gm_flat loop cm_loop dac_range startup noise quad_current conversion p1db
+CROSSING_BENCHES := s11 gm_flat loop cm_loop return_loop dac_range dac_d1 startup noise quad_current conversion p1db
 
 crossings: deps netlists layout model
 	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings

@@ -307,7 +307,7 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        M13/M14 are outside the centroid row, and the RL contact row and the M13/M14 drain stripes
        run near their current limits.
      - medium
-     - Not built yet (the core's redrawn wiring). The return loop raises M13/M14 to 2.4 mA (row
+     - Not built yet (the core's redrawn wiring). The return loop raises M13/M14 to 2.7 mA (row
        53).
      - LVS of the core and of the mixer level; centroid_offset; the EM table in the design notes.
    * - 39
@@ -396,7 +396,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - The diode-fed gate of row 49 gets its base current at once; the amplifier trims it.
      - bias_startup; startup prints the loop's error 2 us after the ramp.
    * - 53
-     - M13/M14 now carry up to 2.4 mA, past the drawn drain stripes' current limit.
+     - M13/M14 now carry up to 2.7 mA (ff_hot, DAC 20 mV high), past the drawn drain stripes'
+       current limit.
      - medium
      - The stripes and straps are sized in the redraw of the core's wiring (row 38).
      - The EM table of that work, at ff_hot with the DAC 20 mV high.

@@ -95,7 +95,7 @@ def small_signal_deck():
         "* model bench: operating point, small-signal ports and calibration sweep",
         *cells(), blocks(SMALL_SIGNAL), ".control", "set num_threads=1", "set filetype=binary",
         "op",
-        "echo op_vlo = $&v(vlo_p)", "echo op_vcm_if = $&v(vcm_if)",
+        "echo op_vlo = $&v(vlo_p)", "echo op_vcm_if = $&v(vcm_if)", "echo op_return = $&v(xbias.vy)",
         "let out_mean = (v(outp) + v(outn)) / 2", "echo op_out = $&out_mean",
         "let supply_current = -i(vsupply)", "echo op_supply_current = $&supply_current",
         "destroy",
@@ -118,13 +118,16 @@ def small_signal_deck():
         ".endc", ".end", ""])
 
 
-def static_deck(vlo):
+def static_deck(vlo, held_return):
     sweeps = [("transfer", [f"alterparam gate_cm={vlo + ON_GATE_V - GATE_STEP_V / 2:.6g}", f"alterparam gate_dc={GATE_STEP_V}",
                             "alterparam if_k=1"], "-0.5 0.5 0.005"),
               ("switch", [f"alterparam gate_cm={vlo:.6g}", "alterparam gate_dc=0", "alterparam gate_k=1",
                           "alterparam if_k=0", "alterparam if_dc=0.1"], "-0.6 0.6 0.02"),
               ("common", ["alterparam gate_k=0", "alterparam gate_cmk=1", "alterparam if_dc=0"], "-0.3 0.3 0.02")]
-    lines = ["* model bench: sweeps with the quad gates held", *cells(), blocks(STATIC_GATES), ".control",
+    # The return loop would move M13/M14 to follow the held gates' d1, so its amplifier output is held
+    # at the operating point, as the servo is by the gate sources
+    lines = ["* model bench: sweeps with the quad gates held", *cells(), blocks(STATIC_GATES),
+             f"vhold_return xbias.vy 0 dc {held_return:.6g}", ".control",
              "set num_threads=1", "set filetype=binary"]
     for name, settings, span in sweeps:
         lines += settings + ["reset", "save v(ifp) v(ifn) v(lgp) v(lgn) v(d1p) v(d1n) v(outp) v(outn)",
@@ -339,7 +342,7 @@ def main():
     folder = run_folder()
     small_log = ngspice.run(folder, "model_small_signal", small_signal_deck())
     vlo = carrier.value(small_log, "op_vlo")
-    ngspice.run(folder, "model_static", static_deck(vlo))
+    ngspice.run(folder, "model_static", static_deck(vlo, carrier.value(small_log, "op_return")))
     record = block_record(folder, small_log)
     calibration = record["calibration"]
     code, _, _ = carrier.null_of_swings(dict(zip((int(code) for code in calibration["code"]), calibration["swing"])))
