@@ -434,7 +434,7 @@ come from a loop that lowers M13 by what the DAC draws, so that the DAC's common
 longer comes out of the follower, or from a follower current set by a source of its own rather
 than as the difference of the M11 and M13 currents, plus about 0.4 mA a side (near 1 mW). Either
 way RF must be chosen again for R0, and if_s11 and fb_stability checked, so it needs its own
-review and is not made here.
+review. The loop was built after that review (next section), and RF did not need to change.
 
 **PMOS currents read as zero.** The probe bench's first runs read zero for every PMOS branch (M9,
 M11, the injection). meas/probes.py named a PMOS current `@p.<path>.nsg13_lv_pmos[ids]`, but the
@@ -448,6 +448,165 @@ the gain is -4.05 dB with the balun and -2.29 dB with 100 ohm straight across rf
 2.53 dB at 6.0 GHz and 0.91 dB at 8.5 GHz, while the model into the plain resistor is flat within
 0.08 dB, so the balun alone makes the gain's rise of about 1.5 dB across the band (one-off decks on
 the model from `make model-fit`, before the switch and d1 capacitor change).
+
+## Operating point held against the DAC's common mode
+
+The follower's current used to be M11 less the level shift through RF, and the level shift was
+whatever M13 drew less what the DAC pushed into the pin. A DAC 20 mV low took 0.4 mA a side out of
+M9, and a DAC 20 mV high pulled the M1 drain below its floor (Gain against level, above). Four
+changes mend it, all in the bias cell, so the drawn core keeps its layout.
+
+**The return loop.** RHP/RHN (rppd, about 20 kohm) sense the common mode of d1p/d1n into d1cm.
+The amplifier MH1 to MH5 compares it with the replica's drain d1r and adds current into MNLM, the
+diode that now drives the M13/M14 gates (nb_ls), through MY1, MYD and MYL. MPLM and MXLM give
+MNLM a base current from copies of the replica's own level-shift mirrors, so M13/M14 start at once
+and the amplifier only trims. The replica's M13R moved to its own diode (nb_lsr). With the pins at
+vcm_if and d1 at d1r, the follower's three equations have one solution, the replica's times 8, so
+RF's current, M9's current, R0 and the follower source stay put and M13/M14 take the DAC's
+current. The op runs below show I9 within 0.03 mA over the DAC's +/-20 mV (one-off `.op` decks
+of the schematic leaves, LO off, code 16).
+
+| Corner | I9 mA, DAC -20 / 0 / +20 mV, before | after | I13 mA after | d1 V after |
+|---|---|---|---|---|
+| tt | 0.68 / 1.09 / 1.51 | 1.47 / 1.49 / 1.50 | 1.68 / 2.06 / 2.45 | 0.337 / 0.334 / 0.333 |
+| ss_cold | 0.29 / 0.72 / 1.15 | 1.11 / 1.13 / 1.14 | 1.41 / 1.80 / 2.19 | 0.287 / 0.285 / 0.283 |
+| ff_hot | 1.15 / 1.56 / 1.97 | 1.93 / 1.95 / 1.96 | 1.92 / 2.30 / 2.69 | 0.380 / 0.378 / 0.376 |
+
+The loop crosses unity near 0.5 MHz with 76 to 77 degrees of margin, taken with the servo closed
+(own row return_loop_stability), and the servo's margin fell from 79 to 63.5 degrees at tt, since
+below the return loop's crossing the servo sees a larger gain from the LO common mode to the pins.
+d1cm sits 2 to 8 mV below d1r over 10 mismatch samples a corner, 4 to 6 mV of it systematic from
+the loads' unequal drain voltages (own row return_loop_offset, at most 10 mV either way).
+
+**A follower share that follows vdd/R.** MPB copies the quad's reference (vdd/8 across RQ) into
+MNB and MNB2, which draws it out of the pb_fb diode, so M11/M12 gain about 1 mA a side of current
+that holds over the corners, and MNF's constant-gm share went from 6 to 4 um. The input current at
+-16 dBm flows through RF and comes out of M9: 0.67 mA peak at ss_cold, read from the -16 dBm run's
+M9 current. M9's least current at -16 dBm is now 0.42, 0.79 and 1.27 mA at ss_cold, tt and ff_hot
+with the DAC common mode 20 mV low, the worst setting (own row follower_current_dac_cm, at least
+0.3 mA; `signoff sim signoff/mixer.toml p1db --corner tt,ss_cold,ff_hot`, extracted core).
+
+**The drain target from M1's own threshold.** The drain control held d1r at vdd/4. Its target dv
+is now the source of MS, a copy of M1's fingers (90 um at 0.13 um) run far below threshold on about
+1 uA from its gate on vcm_if, so dv is vcm_if less a threshold: M1's saturation voltage plus 0.12 to
+0.17 V at every corner and crossing, where vdd/4 gave M1's saturation voltage plus 0.10 to 0.16 V
+with the least at the fast, hot, low-supply crossing. M1's Vds - Vdsat at the IF crest at -16 dBm
+is at least 29, 57 and 78 mV at ss_cold, tt and ff_hot over the DAC's +/-20 mV (own row
+m1_headroom_dac_cm, p1db run above).
+
+**The replica's RF.** RFR was eight 30 um bars while the core draws RF as two 15 um bars, and each
+bar brings the rsil model's end resistance. RFR is now sixteen 15 um bars, so the main half copies
+the replica bar for bar.
+
+DC power at tt is 18.11 mW with the LO running (conversion, extracted core), against 17.10 mW
+before, with the trim DAC change below taking about 0.6 mW off. At ff_hot it is 22.6 mW; the
+specification sets the row at typical.
+
+Several attempts failed on the way:
+1. The first amplifier drove the M13/M14 gates directly. The review (design review, row 49)
+   showed that its PMOS pair at a 0.3 V input could not lift the gates to what M13 needs at ff_hot.
+   The diode-fed gate above replaced it.
+2. Loads of 1u/20u in the amplifier put its output floor at 0.3 V, where MY1 still carried 116 uA
+   at ff_hot, so d1 sat 22 to 38 mV above d1r there over the DAC range (op runs). Loads of 8u/4u in
+   weak inversion lower the floor to 0.15 V.
+3. With the share and a drain target of 0.285 vdd, DC power at tt read 19.35 mW with the LO off.
+   The level-shift mirrors (MNL, MPL, MX1, MXD, MXL and the new MNLM path) went to a quarter of
+   their current, saving about 1 mW. MNL at 1 um against a single 3 um finger of M13R then moved
+   M9's current by 0.17 to 0.25 mA, since the drain control's share enters M11 and M13R in ratios
+   that must match, so M13R is now three 1 um fingers.
+4. A target of 0.285 vdd left M11/M12 at ss_cold with 0.267 V across them against a saturation
+   voltage of 0.276 V. Their output conductance tripled, the follower loop's gain with the IF port
+   open peaked at -0.05 dB and fb_stability had no crossing to measure (loop, ss_cold). The
+   open-port loop gain was never large: it peaked 0.2 to 1.1 dB above unity before this work,
+   not the +8 dB of the plan. With dv the peak is 0.3 to 1.0 dB and the margin 128 to 140 degrees.
+5. A saturation-edge detector (a copy of M1 fed 90 % of a saturated copy's current, its drain
+   taken as the target) was tried in a one-off sweep and not built. The kit's 0.13 um device loses
+   10 % of its current well above its saturation voltage (0.39 to 0.51 V), and the point moved
+   the wrong way with gate voltage.
+
+**The benches and the held loop.** Transients start from an operating point in which the servo's
+output is held by an initial condition. The first conversion run with the return loop read d1 54
+mV above its LO-off value at tt, since the operating point solved the return loop again for the
+held LO common mode. The return amplifier's output vy is now held at its LO-off value too. With
+the LO running the drains then sit 3 to 6 mV above their LO-off level at -20 dBm and 4 to 8 mV at
+-16 dBm (d1_shift, conversion and p1db), which the loop would take back over a few microseconds:
+about 50 uA more in M9 and 8 mV less of M1's margin at ss_cold. Runs at the row levels fail if the
+shift passes 10 mV. At -10 dBm it reaches 26 mV at ss_cold, where the compression figure is a
+lower bound anyway.
+
+A one-off run of the crest deck held for 1.2 us at ss_cold with the DAC common mode 20 mV high and
+-16 dBm (schematic leaves, `signoff sim` of a copy of the p1db deck outside the project) shows what
+the held state misses: over that time M1's least Vds - Vdsat went from 25.9 to 18.7 mV and M9's
+least current from 0.418 to 0.494 mA, while the sensed drain moved 3.5 mV back to its LO-off level.
+
+The model bench's sweeps with the quad gates held now hold the return amplifier's output at its
+operating point too, as the gate sources hold the servo's. Without that hold the loop moved M13/M14
+to follow the held gates' d1, and the quad switch fit left 8.4 % of the largest load current at tt
+(`signoff sim signoff/mixer.toml model --corner tt`). With it, model_agreement reads 0.18 to 0.48 dB
+and model_carrier_agreement 0.33 to 1.18 dB over the three corners.
+
+## Trim DAC that does not see d1
+
+The trim DAC's NMOS units sat under triode steering switches, so a unit followed d1 by 0.43 to
+0.55 % per 10 mV, and each bit was one instance. The DAC now sources into d1 from PMOS units
+(16u/1u a unit, four times the old area) with PMOS cascodes (8u/0.5u a unit) and PMOS steering
+switches (1.5u/0.13u a unit) whose gates go to vss when on. A high bit sources into d1n, so the
+differential output keeps the old sign of step per code. The reference diode MPD has a cascode
+copy MPDC, diode-connected through RDS (rsil, 4.8 kohm), which sets pc_dac 0.26 to 0.35 V below
+pb_dac, so the units and cascodes copy the diode's drain conditions. The mirror ratio is 0.998 to
+1.003 at every corner and crossing, so the DAC mirror amplifier (MT1 to MT5, CT, MND) went, and
+with it the dac_loop bench and its own row dac_loop_stability. MNI was lowered so that M7/M8 carry
+about 1 mA, and the replica's MDR became two PMOS units with their own cascode MCR.
+
+The new own row dac_d1 holds d1 with sources 25 mV either side of the replica's drain: the output
+at codes 0 and 31 moves by 0.0004 to 0.0006 step for the 50 mV (0.34 step with the NMOS DAC), at
+most 0.01 allowed (`signoff sim signoff/mixer.toml dac_d1 --corner tt,ss_cold,ff_hot`). The
+mid-code step's sigma over 60 copies of the DAC at tt was 3.9 % against 12.1 % before (a one-off
+deck, not committed). At -16 dBm the units keep 45 to 88 mV and the cascodes 97 to 99 mV of
+Vds - Vdsat (p1db, extracted core); the conducting switches are in triode by 76 to 81 mV at
+ff_hot, where d1 sits at 0.38 V against a PMOS threshold near 0.3 V, but the cascode above each
+switch holds the current.
+
+Failures met on the way:
+1. The step came out 4 to 6 % low (range 9.74 mV at ss_cold). The old PMOS copy MPM ran at a lower
+   drain voltage than its diode and carried more than a quarter of the reference, and RDAC had been
+   lengthened to centre on that. The new mirror is exact, so RDAC and RDACP were shortened by 4 %.
+   After the return loop moved d1, they went 0.4 % shorter again, to 40.44 and 12.9 um, to centre
+   the step between dac_range at ss_cold (10.07 mV) and dac_step_passives (0.746 mV).
+2. With RDS in rppd the units kept 25 mV at ff_hot_low and the cascodes 6 mV at ss_cold_bcs, since
+   the units' saturation voltage rises with temperature and rppd's drop does not. RDS is rsil.
+3. The carrier did not gain from the change. calibration_to_use_steps read -0.151 to +0.133 over
+   the 30 samples with the return loop and the new DAC, against -0.149 to +0.170 before, and d1 in
+   use now sits 3 to 5 mV above d1 in calibration, not 15 to 20 mV. carrier_trimmed is met with
+   35.91 dBc worst (tt sample 2; 30 samples from 35.91 to 61.12 dBc, 9 under 40 dBc; `signoff sim
+   signoff/mixer.toml carrier --corner tt,ss_cold,ff_hot`, schematic leaves with their wire loads),
+   against 36.29 dBc before. The draws are dealt again by every added device, so the samples are
+   other draws than before. What remains in phase is not the DAC's: its d1 term is under 0.001
+   step. The planted fault dac_reference_half was written again for RDACP at 6.45 um.
+
+## Wire loads on the schematic leaves
+
+The carrier rows run the core's schematic leaves, which carried no wire loads since the core was
+drawn. meas/wire_loads.py reads the extracted core (capacitance only, as `signoff extract
+signoff/core.toml core` writes it), adds every capacitor on each net lumped to vss, coupling
+counted in full on both sides, shares a resistor joint's capacitance between the bar's two ends,
+maps the extracted names back to the schematic's, and writes spice/wire_loads.spice: one
+subcircuit for the 14 core ports and one for gm_stage's fsp, fsn, fgip and fgin, each load one of
+the kit's cparasitic capacitors. `make wire-loads` writes it again after a redraw, and a test
+fails while the committed file does not match the layout. The carrier bench places the loads in a
+copy of the netlist that signoff hands it, since the files that LVS compares must stay without
+them. At tt d1p and d1n carry 201.5 fF, outp/outn 96.9 and 96.7 fF, lgp/lgn 54.3 and 54.6 fF and
+fsp/fsn 228.3 and 224.7 fF. On the circuit before this work the loads moved the worst trimmed
+sample by under 0.12 dB at each corner (40.85 to 40.96, 36.83 to 36.86 and 36.29 to 36.37 dBc at
+tt, ss_cold and ff_hot).
+
+## Set-up on a fresh machine
+
+`make deps` used to install the Python packages into whatever python3 came first, which a
+distribution's own Python refuses (externally managed). The packages now go into build/venv,
+made with the first python3 on the PATH, and every make target and every bench's post and
+command (`build/venv/bin/python -m meas...` in signoff/*.toml and studies/*.toml) uses it.
+PYTHON_EXE stays the kit's Python with the klayout module.
 
 ## Matching redraw of the core
 
@@ -803,8 +962,9 @@ written or read earlier in the same work) found these:
   redrawn core is 82.3 x 143.7 um. Mended.
 - **A fault header with another run's figures.** dac_reference_half said the step reads 1.11 to
   1.13 mV; the clean-clone runs read 1.10 to 1.12 mV. It now says 1.10 to 1.13 mV.
-- **Not mended: the leaves carry no wire loads.** The carrier rows run the core's schematic
-  leaves, which lost their estimated wire loads when the core was drawn. The extracted d1 wiring
+- **Not mended then: the leaves carry no wire loads.** The carrier rows run the core's schematic
+  leaves, which lost their estimated wire loads when the core was drawn (mended since, in Wire
+  loads on the schematic leaves). The extracted d1 wiring
   is about 170 fF a side and matched, beside 0.7 pF of CD1/CD2, and carrier_layout holds the
   drawing's own share, but the specification asks for schematics with estimated wire loads.
 - **Not mended: no fault gates a model row.** dac_reference_half now fails dac_step through the
