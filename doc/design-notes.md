@@ -494,6 +494,14 @@ with the least at the fast, hot, low-supply crossing. M1's Vds - Vdsat at the IF
 is at least 29, 57 and 78 mV at ss_cold, tt and ff_hot over the DAC's +/-20 mV (own row
 m1_headroom_dac_cm, p1db run above).
 
+**RF stays.** M9's larger current lowers 1/gm9 and with it R0, so if_s11 improved without a change
+to RF: -16.6, -14.6 and -16.6 dB at tt, ss_cold and ff_hot, at worst -14.3 dB with the DAC common
+mode 20 mV either side, and -11.23 dB at the fast, hot, worst-case passives crossing, against
+-13.58, -12.57, -14.79 and -10.19 dB before (`signoff sim signoff/mixer.toml s11 passives --corner
+tt,ss_cold,ff_hot`, extracted core with capacitance only). The gain fell by about 0.3 dB as the
+pins took less of the source's voltage. RF is drawn in the core, whose wiring is redrawn in later
+work, where the wire resistance in series with RF is taken off it.
+
 **The replica's RF.** RFR was eight 30 um bars while the core draws RF as two 15 um bars, and each
 bar brings the rsil model's end resistance. RFR is now sixteen 15 um bars, so the main half copies
 the replica bar for bar.
