@@ -754,6 +754,39 @@ benches probed the follower source by its schematic name (xgm.fsp), which the ex
 netlist spells as one flat name (xgm_fsp). The benches now save both names and meas/post.py takes the one present; the run above is
 the first with those two benches measured at the crossings.
 
+**The crossings after the return loop and the PMOS trim DAC.** `make crossings` ran once on the
+circuit with the return loop, the follower share, the drain target dv and the PMOS trim DAC (the
+benches s11, gm_flat, loop, cm_loop, return_loop, dac_range, dac_d1, startup, noise, quad_current,
+conversion and p1db, no mismatch samples, extracted core with the other blocks on the schematic).
+Rows with `at` ran with the DAC common mode 20 mV either side; the table gives the worse setting.
+The quad_current row misses as at the corners.
+
+| Row | Limit | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| if_s11 (dB) | at most -10 | -15.66 | -22.83 | -11.23 |
+| if_s11_dac_cm (dB, own) | at most -10 | -15.24 | -22.49 | -10.97 |
+| usb_gain (dB, worst LO) | at least -8 | -5.64 | -5.22 | -4.87 |
+| usb_gain_dac_cm (dB, own) | at least -8 | -5.71 | -5.25 | -4.94 |
+| gm_flatness (dB) | at most 1.5 | 0.064 | 0.039 | 0.112 |
+| ip1db (dBm) | at least -16 | -10 or better | -10 or better | -10 or better |
+| dc_power (mW) | at most 20 | 18.53 | 18.92 | 17.17 |
+| bias_startup (%) | at most 5 | 0.0015 | 0.0010 | 0.0021 |
+| fb_stability (deg) | at least 45 | 134.0 | 155.0 | 127.1 |
+| cm_stability (deg) | at least 45 | 66.5 | 65.5 | 64.4 |
+| return_loop_stability (deg, own) | at least 45 | 76.8 | 78.7 | 74.4 |
+| nf_dsb (dB, stretch) | at most 12 | 8.45 | 7.19 | 8.09 |
+| dac_step (mV, own) | at most 0.75 | 0.741 | 0.673 | 0.746 |
+| dac_range (mV, own) | at least 10 | 11.49 | 10.42 | 11.56 |
+| dac_d1 (steps, own) | at most 0.01 | 0.0007 | 0.0011 | 0.0003 |
+| follower_current_dac_cm (mA, own) | at least 0.3 | 1.00 | 0.63 | 0.91 |
+| m1_headroom_dac_cm (mV, own) | at least 0 | 70.1 | 32.0 | 73.1 |
+| gain_change_16dbm_dac_cm (dB, stretch) | -0.5 to 0.5 | -0.088 | -0.035 | -0.105 |
+| quad_current (mA, own) | at least 0.5 | 0.219 | 0.200 | 0.129 |
+
+The drains sat 5 to 7 mV above their LO-off level at -16 dBm and 12 to 21 mV at -10 dBm with the
+return loop held (d1_shift). The thinnest binding margins are if_s11 at ff_hot_wcs with the DAC
+20 mV low (1.0 dB) and dac_step at ff_hot_wcs (0.004 mV).
+
 ## Benches
 
 **The servo was judged before it settled.** Each transient starts from an LO-off operating point.
