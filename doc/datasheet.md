@@ -229,8 +229,8 @@ The sources are sines with their EMF and source resistance given a side, in anti
 | LO | 0.316 V peak | 50 ohm | -3 dBm into 100 ohm differential | 0 V, since the LO is AC-coupled on chip |
 
 The DAC's common mode is a unity-gain buffer of vcm_if. The error source dac_cm_error in series with
-it is 0 in the plain rows and +/-20 mV, the DAC's stated tolerance, in usb_gain_dac_cm and
-ip1db_dac_cm. The code and calibration pins are driven at static CMOS levels through 1 kohm.
+it is 0 in the plain rows and +/-20 mV, the DAC's stated tolerance, in the rows whose names end in
+_dac_cm. The code and calibration pins are driven at static CMOS levels through 1 kohm.
 
 ## Large signals and OFDM peaks
 
@@ -242,23 +242,17 @@ from 12.4 to 507.4 MHz, the peaks of one symbol in a thousand drive the port lik
 above the mean power. At the -20 dBm average of the gain rows the peaks therefore reach -9.6 dBm,
 6 dB above the ip1db level, and the average must be -26 dBm or lower for them to stay at -16 dBm.
 
-At tt the gain at those levels is within 0.06 dB of its small-signal value. At ss_cold it rises
-with level instead, by 0.15 dB at -16 dBm and 0.68 dB at -10 dBm, and with the DAC common mode
-20 mV below vcm_if by 0.80 dB at -16 dBm and 1.20 dB at -12 dBm (p1db bench, extracted core, on the
-circuit before the quad switches went to 0.18 um). The peaks are then amplified more than the rest
-of the symbol, because the follower M9/M10 runs short of current on the signal's troughs and the
-port's resistance rises (doc/design-notes.md, Gain against level). The rows gain_change_16dbm and
-gain_change_16dbm_dac_cm hold the change from -30 to -16 dBm as stretch rows. Applying the measured
-gain against level to the IF waveform as a memoryless curve gives this in-band error:
-
-| Average IF level | tt | ss_cold | ss_cold, DAC common mode 20 mV low |
-|---|---|---|---|
-| -20 dBm | 0.15 % (-56 dB) | 1.05 % (-40 dB) | 3.05 % (-30 dB) |
-| -26 dBm | 0.04 % | 0.19 % | 1.4 % |
-
-The estimate ignores AM/PM and memory, and the rarest peaks lie about 0.4 dB above the top of the
-p1db sweep, where the curve is extrapolated. A transmitter that runs the mixer at ss_cold should
-hold the DAC's common mode within its tolerance on the low side, or back the average off to -26 dBm.
+The gain now falls slowly with level at every corner, whatever the DAC's common mode within its
+tolerance: from -30 dBm it changes by -0.04 to -0.09 dB at -16 dBm, -0.13 to -0.25 dB at -12 dBm
+and -0.18 to -0.43 dB at -10 dBm at tt, ss_cold and ff_hot with the DAC common mode 20 mV either
+side (p1db bench, extracted core, `signoff sim signoff/mixer.toml p1db --corner tt,ss_cold,ff_hot`).
+The rows gain_change_16dbm and gain_change_16dbm_dac_cm hold the change to -16 dBm within +/-0.5 dB
+as stretch rows. Before the return loop the gain at ss_cold rose with level instead, by 0.80 dB at
+-16 dBm with the DAC common mode 20 mV low, because the follower M9/M10 ran short of current on the
+signal's troughs (doc/design-notes.md, Gain against level). Applying that older gain curve to the
+IF waveform as a memoryless curve gave an in-band error of 3.05 % (-30 dB) at a -20 dBm average and
+1.4 % at -26 dBm. The estimate was not made again for the present circuit, whose curve is flatter
+and falls where the older one rose.
 
 ## Noise figure
 
