@@ -653,13 +653,13 @@ T {matched to MH3} 1740 7210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 7160 0 0 {name=CH model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 7130 0 1 {name=l663 lab=vy}
 C {lab_pin.sym} 2100 7190 0 1 {name=l664 lab=vss}
-T {about 5 pF dominant pole, crossing near a fifth of the servo's} 2040 7210 0 0 0.2 0.2 {}
+T {about 5 pF dominant pole: the loop crosses near 0.5 MHz, a quarter of the servo's crossing} 2040 7210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 7420 0 0 {name=MY1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7390 0 1 {name=l665 lab=yd}
 C {lab_pin.sym} -20 7420 0 0 {name=l666 lab=vy}
 C {lab_pin.sym} 20 7450 0 1 {name=l667 lab=vss}
 C {lab_pin.sym} 20 7420 0 1 {name=l668 lab=vss}
-T {amplifier's share into the nb_ls diode, 15 to 50 uA} -60 7470 0 0 0.2 0.2 {}
+T {amplifier's share into the nb_ls diode, 20 to 70 uA} -60 7470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 7420 0 0 {name=MYD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 7390 0 1 {name=l669 lab=vdd}
 C {lab_pin.sym} 280 7420 0 0 {name=l670 lab=yd}
@@ -704,7 +704,7 @@ C {lab_pin.sym} 20 7730 0 1 {name=l700 lab=vdd}
 C {lab_pin.sym} -20 7760 0 0 {name=l701 lab=vcm_if}
 C {lab_pin.sym} 20 7790 0 1 {name=l702 lab=dv}
 C {lab_pin.sym} 20 7760 0 1 {name=l703 lab=vss}
-T {M1's fingers, so dv = vcm_if less a threshold: M1's Vdsat plus about 0.125 V at every corner} -60 7810 0 0 0.2 0.2 {}
+T {M1's fingers, so dv = vcm_if less a threshold: M1's Vdsat plus 0.12 to 0.17 V at every corner} -60 7810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 7760 0 0 {name=MSK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 7730 0 1 {name=l704 lab=dv}
 C {lab_pin.sym} 280 7760 0 0 {name=l705 lab=nbias}
