@@ -1,4 +1,4 @@
-* p1db: input compression at 7 GHz output, -30 dBm reference then 2 dB steps from -22 to -10 dBm
+* p1db: input compression at 7 GHz output, -30 dBm reference then 2 dB steps from -18 to -10 dBm
 
 .include ../spice/core.spice
 .include ../spice/mixer.spice
@@ -30,7 +30,7 @@ set trials = 2
 
 
 alterparam f_lo=6.5g
-foreach level -30 -22 -20 -18 -16 -14 -12 -10
+foreach level -30 -18 -16 -14 -12 -10
   * peak EMF a side for this available power
   let emf = 44.7m * exp(2.302585093 * ($level + 20) / 20)
   alterparam if_emf=$&emf

@@ -181,7 +181,7 @@ def p1db(folder=None, log="run.log"):
         raise MeasurementError(f"the IF source gives {base:.2f} dBm, not -20 dBm")
     cm_off = cm_off_volts(folder, log)
     d1_off = printed_volts(folder, "d1_off", log)
-    levels = [-30] + list(range(-22, -9, 2))
+    levels = [-30] + list(range(-18, -9, 2))
     outputs = []
     for level in levels:
         time, plot, mean, result = settled_tones(folder / f"p1db_{level}.raw", cm_off, f"{-level}dbm", 6.5e9, P1DB_WINDOW)

@@ -56,14 +56,19 @@ def test_bound_form_finds_a_crossing_inside_the_sweep():
     assert result == pytest.approx(-15.3, abs=0.2)
 
 
+BENCH_SWEEP = np.array([-30.0] + list(range(-18, -9, 2)), dtype=float)
+
+
 def test_two_db_grid_near_the_limit():
-    # the bench steps 2 dB; a true P1dB near the -16 dBm limit must still come back within 0.2 dB
-    sweep = np.array([-30.0] + list(range(-22, -9, 2)), dtype=float)
-    for true_p1db in (-17.0, -16.0, -15.0):
-        assert compression.input_p1db(sweep, third_order(sweep, true_p1db)) == pytest.approx(true_p1db, abs=0.2)
+    # the bench steps 2 dB from -18 dBm; a true P1dB near the -16 dBm limit must still come back within 0.2 dB
+    for true_p1db in (-17.5, -17.0, -16.0, -15.0):
+        assert compression.input_p1db(BENCH_SWEEP, third_order(BENCH_SWEEP, true_p1db)) == pytest.approx(true_p1db, abs=0.2)
 
 
-BENCH_SWEEP = np.array([-30.0] + list(range(-22, -9, 2)), dtype=float)
+def test_point_below_the_grid_still_fails_the_row():
+    # a 1 dB point between the -30 dBm reference and -18 dBm is read coarsely, but under -16 dBm
+    result = compression.input_p1db(BENCH_SWEEP, third_order(BENCH_SWEEP, -20.0))
+    assert -30.0 < result < -16.0
 
 
 @pytest.mark.parametrize("start, end", [(-5.0, -4.32), (-4.32, -5.0)])
