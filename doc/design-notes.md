@@ -495,7 +495,7 @@ is at least 29, 57 and 78 mV at ss_cold, tt and ff_hot over the DAC's +/-20 mV (
 m1_headroom_dac_cm, p1db run above).
 
 **RF stays.** M9's larger current lowers 1/gm9 and with it R0, so if_s11 improved without a change
-to RF: -16.6, -14.6 and -16.6 dB at tt, ss_cold and ff_hot, at worst -14.3 dB with the DAC common
+to RF: -15.24, -14.60 and -16.62 dB at tt, ss_cold and ff_hot, at worst -14.41 dB with the DAC common
 mode 20 mV either side, and -11.23 dB at the fast, hot, worst-case passives crossing, against
 -13.58, -12.57, -14.79 and -10.19 dB before (`signoff sim signoff/mixer.toml s11 passives --corner
 tt,ss_cold,ff_hot`, extracted core with capacitance only). The gain fell by about 0.3 dB as the
