@@ -616,6 +616,13 @@ made with the first python3 on the PATH, and every make target and every bench's
 command (`build/venv/bin/python -m meas...` in signoff/*.toml and studies/*.toml) uses it.
 PYTHON_EXE stays the kit's Python with the klayout module.
 
+.ci/run was tried once as a new user would meet it: a clean clone of 11ea554, run with `env -i`,
+an empty HOME and a PATH of /usr/local/sbin, /usr/local/bin, /usr/sbin, /usr/bin, /sbin and /bin, so
+that python3 was the distribution's Python 3.13.5 (externally managed). `make deps` made
+build/venv from it and installed the packages, the 290 tests passed, signoff/core.toml gave
+SIGNOFF PASS and signoff/mixer.toml SIGNOFF OPEN with only quad_current failing (pending, out of
+reach), and .ci/run ended with exit 0 after 36.7 min on 8 cores and 213.7 CPU-minutes of user time.
+
 ## Matching redraw of the core
 
 **The groups and the centroid check.** The review of the drawn core found that M1/M2 had M1 at both
@@ -819,6 +826,19 @@ now keeps stderr in its own file.
 **Compression beyond the sweep.** At tt the gain moves by less than 0.2 dB up to -10 dBm, so the
 1 dB point lies above the sweep. The p1db bench then reports -10 dBm as a lower bound and says so
 (ip1db_lower_bound = 1).
+
+**Bench time with the return loop and the PMOS trim DAC.** In that clean-clone run the benches
+took, by their run folders, 67.3 CPU-minutes for p1db (nine sweeps, now with the device probes at
+-16 dBm), 43.9 for skewed_p1db, 29.6 for conversion, 20.0 for skewed_gain, 19.4 for carrier, 16.8
+for model, 6.7 for carrier_layout, 3.6 for quad_current, 1.4 for passives, 1.3 for return_loop
+(33 operating points and loop gains, 30 of them mismatch samples) and under 1 each for the rest.
+That is over the aim of 200 CPU-minutes, so the p1db deck dropped its -22 and -20 dBm levels: it
+steps from the -30 dBm reference to -18 dBm and then by 2 dB to -10 dBm. The points next to the
+-16 dBm limit are those of before, and the compression test still reads a true 1 dB point from
+-17.5 to -15 dBm within 0.2 dB on the new grid; a point below -18 dBm is read coarsely but still
+fails the row. At tt the five sweeps of p1db and skewed_p1db took 26.1 CPU-minutes against about
+37 before, and every row figure read the same to the printed digits (`signoff sim
+signoff/mixer.toml p1db skewed_p1db --corner tt`).
 
 ## Review of the carrier, layout and bench-time changes
 
