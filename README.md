@@ -203,9 +203,10 @@ the transistors' (doc/compression.txt).
 ## Use
 
 Two commands do all the set-up on a machine with the tools below. The project's Python packages go
-into a virtual environment, build/venv, made with the first python3 on the PATH (a distribution's
-own Python will do, and `make deps` installs its venv module from the distribution if it is
-missing), and every make target and every bench's script uses that environment:
+into a virtual environment, build/venv, made with the first python3 on the PATH, and every make
+target and every bench's script uses that environment. A distribution's own Python will do (the
+design notes record a run of .ci/run with Debian's); where its venv module is missing, `make deps`
+installs the distribution's python3-venv package, a path not yet taken on a real machine:
 
 ```
 make        # netlists from xschem, the core's layout, then the whole mixer at typical: gain, power, carrier, S11
