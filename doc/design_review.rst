@@ -411,7 +411,7 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - The first amplifier's offset (about 5.7 mV sigma) would move M9 by 0.11 mA at 3 sigma.
      - medium
      - Inputs 16u/4u and loads 8u/4u in weak inversion.
-     - Own row return_loop_offset on 10 samples a corner.
+     - Own row return_loop_offset on 10 samples a corner, schematic leaves.
    * - 56
      - Each cal_dir swap during the trim search kicks the loop, and 7 to 11 mV of drain error would
        remain at a 300 ns sample.

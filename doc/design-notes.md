@@ -475,8 +475,9 @@ of the schematic leaves, LO off, code 16).
 The loop crosses unity near 0.5 MHz with 76 to 77 degrees of margin, taken with the servo closed
 (own row return_loop_stability), and the servo's margin fell from 79 to 63.5 degrees at tt, since
 below the return loop's crossing the servo sees a larger gain from the LO common mode to the pins.
-d1cm sits 2 to 8 mV below d1r over 10 mismatch samples a corner, 4 to 6 mV of it systematic from
-the loads' unequal drain voltages (own row return_loop_offset, at most 10 mV either way).
+d1cm sits 0.8 to 8.4 mV below d1r over 10 mismatch samples a corner on the schematic leaves, one
+draw a device (sigma 1.5 mV), 4 to 6 mV of it systematic from the loads' unequal drain voltages
+(own row return_loop_offset, at most 10 mV either way, bench return_offset).
 
 **A follower share that follows vdd/R.** MPB copies the quad's reference (vdd/8 across RQ) into
 MNB and MNB2, which draws it out of the pb_fb diode, so M11/M12 gain about 1 mA a side of current
