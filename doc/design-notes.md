@@ -690,8 +690,11 @@ and conversion at tt) and compared with the capacitance-only run of the same lay
 - With them: S11 went from -13.33 to -10.88 dB, usb_gain from -4.43 to -5.00 dB and dc_power from
   17.10 to 16.12 mW.
 
-- With the capacitors at 26 x 18 um (the circuit as committed): S11 went from -13.58 to -11.07 dB,
-  usb_gain from -4.42 to -4.94 dB and dc_power from 17.10 to 16.11 mW.
+- With the capacitors at 26 x 18 um: S11 went from -13.58 to -11.07 dB, usb_gain from -4.42 to
+  -4.94 dB and dc_power from 17.10 to 16.11 mW.
+- With the return loop and the PMOS trim DAC (the circuit as committed, layout unchanged): S11 went
+  from -15.24 to -12.43 dB (-12.23 dB with the DAC common mode 20 mV low), usb_gain from -4.75 to
+  -5.39 dB and dc_power from 18.11 to 16.85 mW.
 
 The S11 row holds at tt with 1.1 dB to spare, but the sign-off rows see only the wiring
 capacitance, and the corners with wire resistance were not run. Where the resistance acts was not
