@@ -178,7 +178,8 @@ def model_compression():
 def plot_compression(run):
     figure, axes = new_figure()
     for corner in CORNERS:
-        log = need(run / "spec" / "p1db" / corner / "post.log", f"the p1db bench of {RUN_COMMAND} did not run at {corner}")
+        # p1db is a command bench, so its figures are in its command log
+        log = need(run / "spec" / "p1db" / corner / "command.log", f"the p1db bench of {RUN_COMMAND} did not run at {corner}")
         levels, gains = compression_gains(printed(log))
         if not levels.size:
             raise MissingInput(f"{os.path.relpath(log, ROOT)} prints no gain_NNdbm_db lines")
@@ -310,8 +311,8 @@ def cell_text(row, entries):
 
 def netlist_text(row):
     bench = row["figure"].split(".")[0]
-    # the carrier bench runs the core's schematic leaves, one mismatch draw a device
-    if bench == "carrier":
+    # the carrier and return-offset benches run the core's schematic leaves, one mismatch draw a device
+    if bench in ("carrier", "return_offset"):
         return "schematic"
     if bench != "model":
         return "extracted"
