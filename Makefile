@@ -15,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem; keep it inside the build so an empty HOME works
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists deps model test sim typical crossings core-rc carrier-study wire-loads clean
+.PHONY: all netlists deps model test sim typical crossings carrier-crossings core-rc carrier-study wire-loads clean
 
 all: typical
 
@@ -89,6 +89,13 @@ CROSSING_BENCHES := s11 gm_flat loop cm_loop return_loop dac_range dac_d1 startu
 
 crossings: deps netlists layout model
 	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
+
+# every crossing of supply and temperature with typical, slow and fast MOS, the passives following the
+# MOS: the carrier with its 10 samples on the schematic leaves (about 130 CPU-minutes)
+SUPPLY_CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low
+
+carrier-crossings: deps netlists
+	signoff sim studies/crossings.toml carrier --corner tt,ss_cold,ff_hot,$(SUPPLY_CROSSINGS) --out build/carrier-crossings
 
 # the drawn core extracted with its wire resistance too, at typical; the capacitance-only figures
 # are those of the same benches on signoff/mixer.toml

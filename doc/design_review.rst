@@ -36,11 +36,9 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - A mirrored DAC unit current moves as 1/(mu R), so the 5-bit DAC cannot hold both a step
        under 0.75 mV and a range over +/-10 mV at every corner.
      - high
-     - The unit current is a fraction of vdd across a reference resistor, so the step follows
-       vdd. The resistor is a quarter rsil and three quarters rppd, whose temperature coefficient
-       is near zero, so that the step also tracks the pin transconductance over temperature.
-       The mirror's diode is held at the d1 level by its own amplifier, so the units copy it
-       exactly at every corner.
+     - The unit current is a fraction of vdd across a reference resistor, 85 % rsil and 15 %
+       rppd, so that the step tracks the pin transconductance over process and temperature.
+       Cascoded PMOS units copy the reference diode exactly at every corner.
      - own rows dac_step and dac_range, and dac_step_passives and dac_range_passives with the
        passives on the other side of their spread; carrier_trimmed with 10 samples a corner.
    * - 3
@@ -425,3 +423,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - The sense resistors RHP/RHN carry 5 fF of estimated wiring each (CWP, CWN); they move to the
        core's d1 pins when bias is drawn.
      - if_s11_passives and carrier_trimmed with the estimated loads.
+   * - 58
+     - Hot at 1.14 V the step reached 0.74 to 0.79 mV, leaving half a step near 35.5 dBc.
+     - high
+     - Reference 85 % rsil: step 0.650 to 0.703 mV. Switch length draws still fail some samples.
+     - carrier_readings; make carrier-crossings.

@@ -99,27 +99,60 @@ EVALUATE = """
 """
 
 
-def calibration_deck():
-    """Both ends of the code range, then a bisection for the sign change of the swing."""
-    lines = [head(), ".control", "set num_threads=1", "alterparam if_emf=0", "alterparam lo_emf=0", "alterparam cal_enable=1",
-             "set code = 0", EVALUATE, 'set swing_low = "$swing"',
-             "set code = 31", EVALUATE,
-             "set low = 0", "set high = 31",
-             "repeat 5",
-             "  let gap = $high - $low",
-             "  if $&gap > 1",
-             "  let middle = floor(($low + $high) / 2)",
-             '  set code = "$&middle"',
-             EVALUATE,
-             "  let same = ($swing) * ($swing_low)",
-             "  if $&same > 0",
-             '    set low = "$code"',
-             '    set swing_low = "$swing"',
-             "  else",
-             '    set high = "$code"',
-             "  end",
-             "  end",
-             "end"]
+def quad_current_evaluation(branches):
+    """The quad's differential input current at the code held in $code, quad at the LO common mode."""
+    # ngspice's parser takes no unary plus after a bracket, so each sum starts from 0
+    return QUAD_CURRENT.format(p=" ".join(["0", *branches["quad_p"]]), n=" ".join(["0", *branches["quad_n"]]))
+
+
+QUAD_CURRENT = """
+  let bit4 = floor($code / 16)
+  let bit3 = floor($code / 8) - 2 * floor($code / 16)
+  let bit2 = floor($code / 4) - 2 * floor($code / 8)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit0 = $code - 2 * floor($code / 2)
+  alterparam code4=$&bit4
+  alterparam code3=$&bit3
+  alterparam code2=$&bit2
+  alterparam code1=$&bit1
+  alterparam code0=$&bit0
+  reset
+  op
+  let difference = ({p}) - ({n})
+  set swing = "$&difference"
+  destroy
+  echo quad_current_code$code = $swing 0
+"""
+
+
+def bisection(evaluation):
+    """Both ends of the code range, then a bisection for the sign change of $swing."""
+    return ["set code = 0", evaluation, 'set swing_low = "$swing"',
+            "set code = 31", evaluation,
+            "set low = 0", "set high = 31",
+            "repeat 5",
+            "  let gap = $high - $low",
+            "  if $&gap > 1",
+            "  let middle = floor(($low + $high) / 2)",
+            '  set code = "$&middle"',
+            evaluation,
+            "  let same = ($swing) * ($swing_low)",
+            "  if $&same > 0",
+            '    set low = "$code"',
+            '    set swing_low = "$swing"',
+            "  else",
+            '    set high = "$code"',
+            "  end",
+            "  end",
+            "end"]
+
+
+def calibration_deck(branches):
+    """The DC null read both ways: by the calibration swing, then by the quad's differential
+    input current with the quad at the LO common mode."""
+    lines = [head(), ".control", "set num_threads=1", "alterparam if_emf=0", "alterparam lo_emf=0",
+             "alterparam cal_enable=1", *bisection(EVALUATE),
+             "alterparam cal_enable=0", "alterparam cal_direction=0", *bisection(quad_current_evaluation(branches))]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -182,12 +215,16 @@ def value(text, name):
     return float(found[0])
 
 
-def null_code(log_text):
-    """The code whose calibration swing is closest to zero, the swings found by code, and the mean step (V)."""
+def null_code(log_text, reading="calibration_swing"):
+    """The code whose reading is closest to zero, the readings found by code, and the mean step.
+
+    A reading is the calibration swing (V), or the quad's differential input current (A) with the
+    quad at the LO common mode (quad_current).
+    """
     swings = {}
-    for code, high, low in re.findall(r"^calibration_swing_code(\d+) = (\S+) (\S+)$", log_text, re.MULTILINE):
+    for code, high, low in re.findall(rf"^{reading}_code(\d+) = (\S+) (\S+)$", log_text, re.MULTILINE):
         if int(code) in swings:
-            raise MeasurementError(f"code {code} was calibrated twice")
+            raise MeasurementError(f"code {code} was read twice for {reading}")
         swings[int(code)] = float(high) - float(low)
     return null_of_swings(swings)
 
@@ -230,6 +267,13 @@ def quad_difference(plot, time, branches, step_v):
     show("quad_dc_steps", difference * loads / step_v)
 
 
+def worse_suppression(*ratios):
+    """Carrier suppression in dBc at the worse of the codes, from their carrier-to-sideband phasors."""
+    if not ratios or not all(np.isfinite(abs(ratio)) and abs(ratio) > 0 for ratio in ratios):
+        raise MeasurementError(f"no usable carrier ratio among {ratios}")
+    return float(-20 * np.log10(max(abs(ratio) for ratio in ratios)))
+
+
 def neighbour(code, residual):
     """The code beside the null on the calibration's other side, for the carrier's step phasor."""
     if code == 0:
@@ -265,19 +309,28 @@ def main():
     if sys.argv[1:] and not layout:
         raise MeasurementError(f"unknown arguments {sys.argv[1:]}: give none, or 'layout'")
     folder = run_folder()
-    calibration = ngspice.run(folder, "calibration", calibration_deck())
+    branches = quad_branches(core_devices())
+    calibration = ngspice.run(folder, "calibration", calibration_deck(branches))
     code, swings, step_v = null_code(calibration)
     residual = swings[code] / (swings[31] - swings[0]) * 31
     show("trim_code", code)
     show("calibration_step_mv", 1e3 * step_v)
     show("calibration_residual_steps", residual)
+    show("calibration_null_code", code - residual)
+    current_code, currents, step_a = null_code(calibration, "quad_current")
+    current_residual = currents[current_code] / (currents[31] - currents[0]) * 31
+    show("current_code", current_code)
+    show("current_step_ua", 1e6 * step_a)
+    show("current_null_code", current_code - current_residual)
 
-    # the trimmed code, its neighbour towards the calibration's null, and the middle code untrimmed
+    # the trimmed code, its neighbour towards the calibration's null, the code of the quad current's
+    # null where it is neither, and the middle code untrimmed
     beside = neighbour(code, residual)
     runs = [("trimmed", code), ("neighbour", beside)]
-    if not layout and MIDDLE not in (code, beside):
+    if current_code not in (code, beside):
+        runs.append(("current", current_code))
+    if not layout and MIDDLE not in {run[1] for run in runs}:
         runs.append(("middle", MIDDLE))
-    branches = quad_branches(core_devices())
     saved = sorted({term[1:] for terms in branches.values() for term in terms})
     transient = ngspice.run(folder, "transient", transient_deck(runs, saved))
     before = re.findall(r"^calibration_swing_code0 = \S+ (\S+)$", calibration, re.MULTILINE)
@@ -305,13 +358,15 @@ def main():
     show("carrier_quadrature_steps", quadrature)
     show("calibration_to_use_steps", in_phase - residual)
     show("suppression_trimmed_dbc", -20 * np.log10(abs(ratios["trimmed"])))
+    by_code = {run_code: ratios[label] for label, run_code in runs}
+    show("suppression_current_dbc", -20 * np.log10(abs(by_code[current_code])))
+    show("suppression_readings_dbc", worse_suppression(ratios["trimmed"], by_code[current_code]))
     # The DAC's levels are odd multiples of a unit, so a core without offset lies half a step from
     # every code. The carrier at the calibration's own null leaves that step out: it is what the
     # circuit alone adds to the trim.
     show("suppression_at_null_dbc", -20 * np.log10(abs(ratios["trimmed"] - residual * step)))
     if not layout:
-        untrimmed = {code: ratios["trimmed"], beside: ratios["neighbour"]}.get(MIDDLE, ratios.get("middle"))
-        show("suppression_untrimmed_dbc", -20 * np.log10(abs(untrimmed)))
+        show("suppression_untrimmed_dbc", -20 * np.log10(abs(by_code[MIDDLE])))
 
 
 def levels(text, name):

@@ -2,7 +2,7 @@ import pytest
 
 import numpy as np
 
-from meas.carrier import code_lines, neighbour, null_code, split
+from meas.carrier import code_lines, neighbour, null_code, split, worse_suppression
 from meas.errors import MeasurementError
 
 
@@ -115,3 +115,49 @@ def test_both_mos_types_are_probed_as_osdi_instances():
         "@n.xdut.xcore.xinj.xm7.nsg13_lv_pmos[ids]"
     assert Device("xdut.xcore.xgm.xm1", "sg13_lv_nmos", "d1p", "ifp", "vss").current == \
         "@n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]"
+
+
+def current_log(currents):
+    return "\n".join(f"quad_current_code{code} = {value:.6e} 0" for code, value in currents.items())
+
+
+def test_quad_current_reading_read_apart_from_the_swing():
+    # the swing crosses at 20.3 and the quad current at 19.4, so the readings pick codes 20 and 19
+    swings = [0.004 * (code - 20.3) for code in range(32)]
+    currents = [-22e-6 * (code - 19.4) for code in range(32)]
+    log = swing_log(bisected(swings)) + "\n" + current_log(bisected(currents))
+    assert null_code(log)[0] == 20
+    code, found, step = null_code(log, "quad_current")
+    assert code == 19
+    assert found[19] == pytest.approx(currents[19])
+    assert step == pytest.approx(22e-6)
+
+
+def test_missing_quad_current_reading_fails():
+    log = swing_log(bisected([0.004 * (code - 20.3) for code in range(32)]))
+    with pytest.raises(MeasurementError):
+        null_code(log, "quad_current")
+
+
+def test_quad_current_read_twice_fails():
+    currents = bisected([-22e-6 * (code - 19.4) for code in range(32)])
+    with pytest.raises(MeasurementError):
+        null_code(current_log(currents) + "\n" + current_log({19: currents[19]}), "quad_current")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worse_reading_in_either_order(order):
+    # 0.02 is 33.98 dBc and 0.01j is 40 dBc; the worse is the larger ratio whichever comes first
+    pair = (0.02 + 0.0j, 0.01j)[::order]
+    assert worse_suppression(*pair) == pytest.approx(33.979, abs=1e-3)
+
+
+def test_worse_reading_of_equal_codes():
+    assert worse_suppression(0.01 + 0.01j, 0.01 + 0.01j) == pytest.approx(36.99, abs=1e-2)
+
+
+def test_worse_reading_refuses_a_missing_carrier():
+    with pytest.raises(MeasurementError):
+        worse_suppression(0.01, 0.0)
+    with pytest.raises(MeasurementError):
+        worse_suppression()

@@ -178,14 +178,14 @@ C {lab_pin.sym} 1780 1640 0 0 {name=l94 lab=ngdac}
 C {lab_pin.sym} 1820 1670 0 1 {name=l95 lab=vrdac}
 C {lab_pin.sym} 1820 1640 0 1 {name=l96 lab=vss}
 T {forces vdd/8 across RDAC and RDACP} 1740 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=40.44u model=rsil body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rsil.sym} 2100 1640 0 0 {name=RDAC w=1u l=71.12u model=rsil body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2100 1610 0 1 {name=l97 lab=vrdac}
 C {lab_pin.sym} 2100 1670 0 1 {name=l98 lab=vrdm}
-T {a quarter of the dac reference, 570 ohm; I = vdd/8/R = 63 uA sets the 0.68 mV step} 2040 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=12.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.0 kohm, most of the reference in rsil: the pin transconductance falls as rsil rises with temperature, so I = vdd/8/R = 64 uA holds the step near 0.67 mV from -20 to 85 C} 2040 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RDACP w=2u l=2.46u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1870 0 1 {name=l99 lab=vrdm}
 C {lab_pin.sym} 0 1930 0 1 {name=l100 lab=vss}
-T {three quarters, 1.7 kohm: cuts the temperature coefficient to a quarter of rsil's, so the step tracks the pin transconductance} -60 1950 0 0 0.2 0.2 {}
+T {354 ohm of rppd: its narrower process spread keeps the step inside 0.645 to 0.75 mV where the passives and the MOS fall on opposite sides} -60 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=MPD l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 280 1900 0 0 {name=l102 lab=pb_dac}

@@ -160,11 +160,14 @@ and dac_d1 holds d1 with sources to read the trim DAC's output against the d1 le
 
 Eight command benches write their own decks. p1db runs its deck with the follower's current and the
 Vds - Vdsat of M1/M2 and of the trim DAC's devices saved at -16 dBm, found by their terminals in the
-extracted core. carrier finds each sample's trim code by bisecting the
-calibration swing, then measures the carrier trimmed, at the code beside it and at the middle code.
-The two codes split the trimmed carrier into a part in phase with a DAC step and a part in
-quadrature, both printed in steps, and the in-phase part less the calibration's residual is what
-the DC null cannot see (calibration_to_use_steps). It runs on the core's schematic leaves, and
+extracted core. carrier reads each sample's DC null two ways, each by bisection over the codes:
+the calibration swing, and the quad's differential input current with the quad at its LO common
+mode (LO and IF sources at 0 V, cal_en low). It measures the carrier at the code nearer the
+calibration swing's null, at the code beside it, at the quad current's code where that is another,
+and at the middle code. carrier_trimmed judges the first, carrier_readings the worse of the two
+readings' codes. The two neighbouring codes split the trimmed carrier into a part in phase with a
+DAC step and a part in quadrature, both printed in steps, and the in-phase part less the
+calibration's residual is what the DC null cannot see (calibration_to_use_steps). It runs on the core's schematic leaves, and
 carrier_layout runs the same deck on the extracted core without mismatch. quad_current gives the branch currents and the
 least current of each quad half at -16 dBm. skewed_gain and skewed_p1db run conversion and p1db
 on the kit's fs and sf sections. passives runs the dac_range deck at each corner with the resistor, capacitor and HBT

@@ -593,6 +593,61 @@ Failures met on the way:
    other draws than before. What remains in phase is not the DAC's: its d1 term is under 0.001
    step. The planted fault dac_reference_half was written again for RDACP at 6.45 um.
 
+## Carrier at the crossings of supply and temperature
+
+**The carrier missed 35 dBc hot at the low supply.** The carrier rows ran at tt, ss_cold and ff_hot
+only, where the one corner at 1.14 V is cold. The carrier bench now reads each sample's DC null two
+ways, by the calibration swing and by the quad's differential input current with the quad at its LO
+common mode, and the row carrier_readings judges the worse of the two codes. studies/crossings.toml
+holds every crossing of supply and temperature with typical, slow and fast MOS (the passives
+following the MOS), and its row carrier_readings_crossings judges the same figure there. On the
+circuit before the change, 10 samples each at fast, 85 C, 1.14 V; typical, 85 C, 1.14 V; slow,
+85 C, 1.14 V; and fast, -20 C, 1.26 V gave 4 of 40 under 35 dBc, worst 33.11 dBc (fast, 85 C,
+1.14 V, sample 10, at the quad current's code; `signoff sim studies/crossings.toml carrier --corner
+tt_hot_low,ff_hot_low,ss_hot_low,ff_cold_high`, schematic leaves). In each miss the DC null lay near
+half-way between two codes and the code on the far side of the carrier's null was picked.
+
+The cause is the step at the hot corners. dac_range read 0.691 mV at tt but 0.78 mV at typical,
+85 C and 0.79 mV at slow, 85 C, 1.14 V, against 0.60 to 0.64 mV at every -20 C crossing, so the
+dac_step and dac_range rows also missed at the crossings (`signoff sim studies/crossings.toml
+dac_range` at the 13 corners and crossings, extracted core). The pin transconductance falls about
+24 % from -20 to 85 C, as rsil rises, while the reference current of vdd/8 across a quarter rsil
+and three quarters rppd fell only 9 %. The rest of the trimmed carrier comes from the quad's own
+mismatch: `make carrier-study` on the failing samples showed that with the quad's draws off the
+calibration-to-use difference falls from up to 0.15 step to 0.02 step and the quadrature part from
+about -43 to -65 dBc or less. One-off runs with one switch changed in a nominal circuit (schematic
+leaves, tt) put it in the kit's length draw, not the threshold draw: 2 nm on M3 gave 0.08 step in
+quadrature and 0.03 to 0.06 step of calibration-to-use difference, while a threshold shift of a few
+mV (20 mV on its bulk) gave neither. The quadrature part did not move with the LO level (-3 dBm +/-3 dB) nor with the
+switch width at 0.18 um, and fell by a fifth with a quarter less quad current.
+
+Three attempts:
+1. (kept) The DAC reference is 85 % rsil (RDAC, 2.0 kohm) and 15 % rppd (RDACP, 354 ohm), so the
+   reference current follows the pin transconductance over temperature. A pure rsil reference held
+   the 13 corners and crossings within 0.654 to 0.690 mV but read 0.628 mV (range 9.73 mV) with
+   fast MOS and worst-case passives, where dac_range_passives must hold. With the rppd share the
+   step reads 0.650 to 0.703 mV at the 13 corners and crossings and 0.657 to 0.728 mV with the
+   passives moved (`signoff sim studies/crossings.toml dac_range passives`, extracted core). The
+   carrier at the 13 corners and crossings, 10 samples each: 4 of 130 under 35 dBc, worst 33.28 dBc
+   (fast, -20 C, 1.26 V, sample 1, at the quad current's code), then 34.50, 34.72 and 34.88 dBc;
+   36.09, 36.30 and 38.10 dBc worst at tt, ss_cold and ff_hot (`make carrier-crossings`, schematic
+   leaves). Sample 1's offset now sits near half-way at every corner.
+2. Quad switches at 110/0.18 um, half their overdrive: one switch's 2 nm length draw then gave
+   0.036 step of calibration-to-use difference in place of 0.056, and 0.092 step in quadrature in
+   place of 0.084. The four crossings that missed in attempt 1 held, 40 samples from 35.13 dBc
+   (one-off configuration with the wider quad, schematic leaves). The lower impedance at d1 cut the
+   follower loop's gain, and if_s11 read -9.26 dB at slow, 85 C, 1.14 V against -10.29 dB
+   (schematic leaves), so it was not kept. 80/0.26 and 110/0.36 um traded the in-phase part for
+   more quadrature (0.107 and 0.141 step for 2 nm).
+3. CD1/CD2 twice as large (26 x 36 um): 2 nm on one switch gave 0.077 step in quadrature against
+   0.082, and the four crossings still missed 4 of 40, worst 33.35 dBc (same one-off
+   configuration). Not kept.
+
+A step of at least 0.645 mV, which the +/-10 mV range needs, leaves half a step at about 37 dBc
+where R0 is lowest (fast, cold) and the step's carrier is largest, so a sample whose quad leaves
+0.1 to 0.15 step of calibration-to-use difference and 0.2 step in quadrature fails wherever its
+DC null falls near half-way. The row stays in signoff/pending with its best figure.
+
 ## Wire loads on the schematic leaves
 
 The carrier rows run the core's schematic leaves, which carried no wire loads since the core was
