@@ -171,7 +171,10 @@ calibration's residual is what the DC null cannot see (calibration_to_use_steps)
 carrier_layout runs the same deck on the extracted core without mismatch. quad_current gives the branch currents and the
 least current of each quad half at -16 dBm. skewed_gain and skewed_p1db run conversion and p1db
 on the kit's fs and sf sections. passives runs the dac_range deck at each corner with the resistor, capacitor and HBT
-sections moved to the other side of their spread. model fits the Verilog-A model from block runs
+sections moved to the other side of their spread. s11_crossings runs the s11 deck once at each
+crossing of supply (1.14, 1.26 V) and temperature (-20, 85 C) with tt, ss and ff MOS that the three
+corners leave out, the passives following the MOS, with the DAC common mode centred and 20 mV either
+side. model fits the Verilog-A model from block runs
 and compares it with the transistors (below). Device currents of the extracted core are found
 by their terminals (meas/probes.py). The benches that run the core's schematic leaves (carrier, and
 the carrier study) give them the drawn core's wiring capacitance, net by net, from
@@ -179,9 +182,11 @@ spice/wire_loads.spice, which `make wire-loads` writes from the extracted core (
 
 Several runs stay outside CI. `make crossings` runs the blocks' benches once at the crossings of the
 specification's ranges (studies/crossings.toml), and `make carrier-study` switches the mismatch of
-one device group off at a time on chosen samples (studies/carrier.toml). Their results are in
-doc/design-notes.md. `make crossings` ends in an error while a row misses there, as quad_current
-does now. `make gain-sweep` runs the conversion deck with the LO stepped so that the output goes
+one device group off at a time on chosen samples (studies/carrier.toml). `make carrier-crossings`
+runs the carrier bench with its 10 samples at the three corners and at every crossing of supply and
+temperature with tt, ss and ff MOS (studies/crossings.toml, about 130 CPU-minutes). Their results
+are in doc/design-notes.md. `make crossings` and `make carrier-crossings` end in an error while a
+row misses there, as quad_current and carrier_readings_crossings do now. `make gain-sweep` runs the conversion deck with the LO stepped so that the output goes
 from 6.0 to 8.5 GHz in 0.25 GHz steps, at the three corners (studies/gain_sweep.toml), and writes
 doc/gain_sweep.txt. `make two-tone`, `make multitone` and `make compression` run the model (and,
 for compression, the transistors once at tt) and write doc/two-tone.txt, doc/multitone.txt and

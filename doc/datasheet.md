@@ -133,6 +133,22 @@ Written by doc/plots.py from the whole run `signoff run signoff/mixer.toml` of 2
 | gain_change_16dbm (own) (stretch) | -0.5 to 0.5 dB | -0.04793 | 0.1003 | -0.1024 | extracted | met (stretch) |
 | gain_change_16dbm_dac_cm (own) (stretch) | -0.5 to 0.5 dB | -0.1575 (dac_cm_error=0.02) | 0.7589 (dac_cm_error=-0.02) | -0.1841 (dac_cm_error=0.02) | extracted | missed (stretch) |
 
+### Beyond the three corners
+
+The specification's ranges also allow slow MOS hot and fast MOS cold at either supply. Two binding
+rows fail there, and both stand in signoff/pending after three recorded attempts.
+
+- IF S11 (if_s11) reads -9.86 dB at slow MOS, 85 C and 1.14 V with worst-case passives, and -9.64 dB
+  with the DAC common mode 20 mV low, at 510 MHz. Every other crossing of supply and temperature
+  reads -10.31 dB or better (own row if_s11_crossings, s11_crossings bench, extracted core). R0
+  follows rsil, which is highest there.
+- The carrier after trim (carrier_trimmed) misses 35 dBc in 2 of 130 samples over the three corners
+  and the ten crossings of supply and temperature when the code comes from the calibration swing:
+  34.50 dBc at typical MOS, 85 C, 1.26 V and 34.72 dBc at fast MOS, -20 C, 1.14 V (sample 1 in both).
+  When the code comes from the quad's differential current instead, 4 samples miss, worst 33.28 dBc
+  at fast MOS, -20 C, 1.26 V (row carrier_readings_crossings, `make carrier-crossings`, schematic
+  leaves, 10 samples at each). At the three corners every sample holds both ways.
+
 ## Plots
 
 The plots are made by `make plots` from the whole run above, except the gain sweep, which has a run

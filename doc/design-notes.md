@@ -648,6 +648,47 @@ where R0 is lowest (fast, cold) and the step's carrier is largest, so a sample w
 0.1 to 0.15 step of calibration-to-use difference and 0.2 step in quadrature fails wherever its
 DC null falls near half-way. The row stays in signoff/pending with its best figure.
 
+The bench starts each transient from the sample's own LO-off operating point, with the servo's
+LO common mode settled and the return loop's output held there. A one-off 300 ns run of tt sample 1
+at its trimmed code read 36.54 dBc in the bench's window and 36.65 dBc at 296 ns, while the return
+loop moved d1 by under 2 mV (schematic leaves), so the 8 ns runs read the settled carrier within
+about 0.1 dB.
+
+A remedy would take the calibration-to-use difference out at its source: with the follower's gate
+biased apart from d1 below about 1 MHz, the tails would be current sources at DC and a switch's
+mismatch would no longer move their balance through the loop. That changes the follower loop and
+its operating point, so it needs its own review.
+
+## IF match at the crossings of supply and temperature
+
+**S11 missed -10 dB slow and hot at the low supply.** The own row if_s11_crossings runs the s11 deck
+at every crossing of supply and temperature with tt, ss and ff MOS (the bench s11_crossings writes
+each crossing's header from the corner's), with the DAC common mode centred and 20 mV either side.
+It read -9.64 dB at slow MOS, 85 C, 1.14 V with worst-case passives and the DAC 20 mV low (-9.86 dB
+centred), every other crossing -10.31 dB or better, and -11.76 dB at typical, 85 C, 1.14 V
+(`signoff sim signoff/mixer.toml s11_crossings`, extracted core). The three corners pair slow MOS
+with cold and fast with hot, so no corner had rsil high at both its process and its temperature.
+
+The cause is that R0 follows rsil. 1/gm9 follows the constant-gm reference's rsil, RF is rsil, and
+the loop gain A barely moves, so R0 = (1/gm9 + RF) / (1 + A) read 65.7 ohm at tt and 87.5 ohm at
+slow, 85 C, 1.14 V in the .ac of the schematic leaves, with 1/gm9 45 and 63 ohm in their operating
+point, RF 109 and 146 ohm by the kit's rsil model, and so A 1.35 and 1.39. rsil moves 35 % up there (wcs and 85 C), and R0 centred
+near 66 ohm at tt leaves no room for that. The follower's current there (1.05 mA against 1.49 mA at
+tt) falls with the constant-gm current as much as with its vdd/R share. M11 also sat within 15 mV
+of saturation there (0.318 V across it against 0.303 V), so any more follower or level-shift
+current would push it into triode.
+
+Three attempts, none kept (doc/attempts/if_s11_crossings_1.md to _3.md):
+1. R0 centred near 60 ohm (RF 27 um) with M11 at L = 0.2 um for headroom met the row, -10.62 dB at
+   worst, but carrier_trimmed fell to 34.72 dBc at tt sample 1: the IF at the pins falls with R0,
+   so one DAC step leaves more carrier against the sideband.
+2. RF in rppd, which does not follow rsil's temperature coefficient, broke the level-shift bias at
+   slow, 85 C, 1.14 V: the drain control's output ran to its rail and M11 left saturation.
+3. Quad switches at 45/0.18 um for more loop gain gained 0.27 dB: -9.93 dB with the DAC 20 mV low.
+
+A fix that holds both rows needs the carrier's margin first (the remedy above), then R0 centred
+lower, or a level-shift bias whose base follows an RF in rppd. The row stays in signoff/pending.
+
 ## Wire loads on the schematic leaves
 
 The carrier rows run the core's schematic leaves, which carried no wire loads since the core was
