@@ -121,11 +121,11 @@ multitone: model-fit
 	$(PYTHON) -m meas.model_runs multitone
 
 # and the compression sweep carried past 1 dB, once on the transistors with the extracted core
-FULL_LEVELS := -30 -16 -12 -10 -8 -6 -5 -4 -3 -2 0
+FULL_LEVELS := -30 -16 -12 -10 -8 -6 -5 -4 -3 -2
 
 # the p1db deck with its levels carried on; every level takes both settling steps, since they are
 # far apart and go past the 1 dB point
-build/study/p1db_full.sp: benches/p1db.sp
+build/study/p1db_full.sp: benches/p1db.sp Makefile
 	mkdir -p build/study
 	sed -e '1s/.*/* p1db_full: input compression at 7 GHz output, carried past the 1 dB point/' \
 	  -e 's#^\.include \.\./#.include ../../#' -e 's#^\.include ports\.inc#.include ../../benches/ports.inc#' \
@@ -142,7 +142,7 @@ compression: model-fit build/study/p1db_full.sp
 SWEEP_LO := 5.5g 5.75g 6g 6.25g 6.5g 6.75g 7g 7.25g 7.5g 7.75g 8g
 
 # the conversion deck with the sweep's LO list; it moves two levels down, so its includes do too
-build/study/gain_sweep.sp: benches/conversion.sp
+build/study/gain_sweep.sp: benches/conversion.sp Makefile
 	mkdir -p build/study
 	sed -e '1s/.*/* gain_sweep: USB gain from 6.0 to 8.5 GHz output, IF 500 MHz at -20 dBm, LO 500 MHz below/' \
 	  -e 's#^\.include \.\./#.include ../../#' -e 's#^\.include ports\.inc#.include ../../benches/ports.inc#' \

@@ -348,12 +348,24 @@ def results_table(run):
     return lines
 
 
+def run_commit(run):
+    """The commit of the checkout that holds the run folder, and whether its tree had changes."""
+    def git(*words):
+        done = subprocess.run(["git", "-C", str(run), *words], capture_output=True, text=True, check=False)
+        if done.returncode != 0:
+            raise MissingInput(f"{run} is not inside a git checkout, so its commit is unknown")
+        return done.stdout.strip()
+    commit = git("rev-parse", "--short=7", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    return commit + (" with uncommitted changes" if changed else "")
+
+
 def results_block(run):
-    """The line that names the run, then the results table."""
+    """The line that names the run and its commit, then the results table."""
     table = results_table(run)
     report = json.loads((run / "report.json").read_text())
     first = (f"{WRITTEN_BY} from the whole run `{RUN_COMMAND}` of {file_date(run / 'report.json')} "
-             f"({os.path.relpath(run, ROOT)}), verdict SIGNOFF {report['verdict']}.")
+             f"on commit {run_commit(run)} ({os.path.relpath(run, ROOT)}), verdict SIGNOFF {report['verdict']}.")
     return [first, "", *table]
 
 

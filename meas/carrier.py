@@ -69,8 +69,8 @@ def head():
     ])
 
 
-# Calibration at the code held in $code: the output difference at both cal_dir settings
-EVALUATE = """
+# The code held in $code onto the trim pins
+SET_CODE = """
   let bit4 = floor($code / 16)
   let bit3 = floor($code / 8) - 2 * floor($code / 16)
   let bit2 = floor($code / 4) - 2 * floor($code / 8)
@@ -81,7 +81,10 @@ EVALUATE = """
   alterparam code2=$&bit2
   alterparam code1=$&bit1
   alterparam code0=$&bit0
-  alterparam cal_direction=0
+"""
+
+# Calibration at the code held in $code: the output difference at both cal_dir settings
+EVALUATE = SET_CODE + """  alterparam cal_direction=0
   reset
   op
   let out0 = v(xdut.outp) - v(xdut.outn)
@@ -105,18 +108,7 @@ def quad_current_evaluation(branches):
     return QUAD_CURRENT.format(p=" ".join(["0", *branches["quad_p"]]), n=" ".join(["0", *branches["quad_n"]]))
 
 
-QUAD_CURRENT = """
-  let bit4 = floor($code / 16)
-  let bit3 = floor($code / 8) - 2 * floor($code / 16)
-  let bit2 = floor($code / 4) - 2 * floor($code / 8)
-  let bit1 = floor($code / 2) - 2 * floor($code / 4)
-  let bit0 = $code - 2 * floor($code / 2)
-  alterparam code4=$&bit4
-  alterparam code3=$&bit3
-  alterparam code2=$&bit2
-  alterparam code1=$&bit1
-  alterparam code0=$&bit0
-  reset
+QUAD_CURRENT = SET_CODE + """  reset
   op
   let difference = ({p}) - ({n})
   set swing = "$&difference"

@@ -46,15 +46,15 @@ stay where the replica puts them.
 | vcm_if | out | IF common mode for the DAC's output stage; the DAC must hold its common mode within +/-20 mV of it |
 | lop, lon | in | LO, -3 dBm available from 100 ohm differential, AC-coupled on chip |
 | rfp, rfn | out | RF to the balun, AC-coupled on chip |
-| t4..t0 | in | trim code, offset binary, 16 is the middle code |
+| t4..t0 | in | trim code, offset binary, 16 is the middle code. A code holds only at the temperature and supply at which it was found, so it is found again when either moves. |
 | cal_en, cal_dir | in | calibration: cal_en high pulls vlo_p (cal_dir low) or vlo_n (cal_dir high) 0.4 V down so the quad steers one way; low in normal use |
 
 ## Results
 
-Every figure below is from one whole run of `signoff run signoff/mixer.toml` on the circuit as
-committed, the run of `.ci/run` on a clean clone, over the three corners of the limits file: tt
-(1.2 V, 27 C), ss_cold (1.14 V, -20 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
-passives). Each row marked extracted simulates the core (gm_stage, injection, quad) as extracted
+Every figure below is from one whole run of `signoff run signoff/mixer.toml`, the run of `.ci/run`
+on a clean clone of the commit that the line above the table names, over the three corners of the
+limits file: tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C, worst-case passives) and ff_hot (1.26 V,
+85 C, best-case passives). Each row marked extracted simulates the core (gm_stage, injection, quad) as extracted
 from its layout, wiring capacitance included, with bias, trim_dac and ac_coupling from their
 schematic netlists. Each row marked schematic simulates every block from its schematic netlist,
 with the kit's one mismatch draw a device, and each row marked model simulates the fitted

@@ -50,7 +50,7 @@ Pins are listed in the order of the subcircuit `mixer` (spice/mixer.spice).
 | vcm_if | out | IF common mode for the DAC's output stage, which must hold its common mode within +/-20 mV of it |
 | lop, lon | in | LO, -3 dBm available from 100 ohm differential, AC-coupled on chip |
 | rfp, rfn | out | RF to the balun, AC-coupled on chip |
-| t4..t0 | in | trim code, offset binary, 16 is the middle code |
+| t4..t0 | in | trim code, offset binary, 16 is the middle code. A code holds only at the temperature and supply at which it was found, so it is found again when either moves. |
 | cal_en, cal_dir | in | calibration: cal_en high pulls vlo_p (cal_dir low) or vlo_n (cal_dir high) 0.4 V down so the quad steers one way, low in normal use |
 | vdd | supply | 1.2 V +/-5 % |
 | vss | supply | ground |
@@ -80,7 +80,7 @@ ones.
 ## Results
 
 The table is written by `make plots` (doc/plots.py) from the last whole run, the same table as in
-README.md and doc/results.md. Each corner's column holds the worst figure at that corner, with the
+README.md and doc/results.md, and the line above it names the run's date and commit. Each corner's column holds the worst figure at that corner, with the
 mismatch sample or the DAC common-mode setting where it fell. The Netlist column says what was
 simulated.
 
@@ -192,10 +192,11 @@ at the code that the trim search found (filled), from the carrier bench of the w
 The carrier figures come from the schematic, since the extracted core holds one device a finger and
 the kit's length and width draws are made per instance, which would spread them less than the kit
 intends. The drawn core's own share is the row carrier_layout, the extracted core without mismatch
-at its own DC null. After trim, the carrier left over is mostly the quad switches' own mismatch, in
-quadrature with the trim current, which no code removes. It reaches about 0.3 of a DAC step (about
--41 dBc) in the worst samples of the whole run, and the rest of each sample's carrier is the DAC's
-own residual of up to half a step (about -37 dBc).
+at its own DC null. After trim, each sample's carrier is the DAC's own residual of up to half a
+step (about -37 dBc) and the quad switches' own mismatch, mostly their length draws: up to about a
+quarter of a DAC step in quadrature with the trim current, which no code removes, and up to about
+0.15 step in phase that the DC null cannot see (carrier bench, schematic leaves, at the three
+corners and the crossings of supply and temperature).
 
 ![Core layout](core_layout.png)
 

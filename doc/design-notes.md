@@ -927,6 +927,11 @@ now keeps stderr in its own file.
 1 dB point lies above the sweep. The p1db bench then reports -10 dBm as a lower bound and says so
 (ip1db_lower_bound = 1).
 
+**The long compression sweep stops at -2 dBm.** On the circuit with the return loop, `make
+compression` failed at its 0 dBm level: the IF common mode sat 3.94 mV from its LO-off value, so
+the servo had not settled in the window and the post refused the level (transistor sweep at tt,
+extracted core). The transistors' 1 dB point lies near -5.4 dBm, so the sweep now ends at -2 dBm.
+
 **Bench time with the return loop and the PMOS trim DAC.** In that clean-clone run the benches
 took, by their run folders, 67.3 CPU-minutes for p1db (nine sweeps, now with the device probes at
 -16 dBm), 43.9 for skewed_p1db, 29.6 for conversion, 20.0 for skewed_gain, 19.4 for carrier, 16.8
