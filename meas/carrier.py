@@ -139,12 +139,13 @@ def bisection(evaluation):
             "end"]
 
 
-def calibration_deck(branches):
-    """The DC null read both ways: by the calibration swing, then by the quad's differential
-    input current with the quad at the LO common mode."""
+def calibration_deck(branches=None):
+    """The DC null read by the calibration swing, then, given the quad's branches, by the quad's
+    differential input current with the quad at the LO common mode."""
     lines = [head(), ".control", "set num_threads=1", "alterparam if_emf=0", "alterparam lo_emf=0",
-             "alterparam cal_enable=1", *bisection(EVALUATE),
-             "alterparam cal_enable=0", "alterparam cal_direction=0", *bisection(quad_current_evaluation(branches))]
+             "alterparam cal_enable=1", *bisection(EVALUATE)]
+    if branches is not None:
+        lines += ["alterparam cal_enable=0", "alterparam cal_direction=0", *bisection(quad_current_evaluation(branches))]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -302,18 +303,22 @@ def main():
         raise MeasurementError(f"unknown arguments {sys.argv[1:]}: give none, or 'layout'")
     folder = run_folder()
     branches = quad_branches(core_devices())
-    calibration = ngspice.run(folder, "calibration", calibration_deck(branches))
+    # the drawn core's own share needs the calibration's null alone, and each operating point of the
+    # extracted core costs several of the leaves'
+    calibration = ngspice.run(folder, "calibration", calibration_deck(None if layout else branches))
     code, swings, step_v = null_code(calibration)
     residual = swings[code] / (swings[31] - swings[0]) * 31
     show("trim_code", code)
     show("calibration_step_mv", 1e3 * step_v)
     show("calibration_residual_steps", residual)
     show("calibration_null_code", code - residual)
-    current_code, currents, step_a = null_code(calibration, "quad_current")
-    current_residual = currents[current_code] / (currents[31] - currents[0]) * 31
-    show("current_code", current_code)
-    show("current_step_ua", 1e6 * step_a)
-    show("current_null_code", current_code - current_residual)
+    current_code = code
+    if not layout:
+        current_code, currents, step_a = null_code(calibration, "quad_current")
+        current_residual = currents[current_code] / (currents[31] - currents[0]) * 31
+        show("current_code", current_code)
+        show("current_step_ua", 1e6 * step_a)
+        show("current_null_code", current_code - current_residual)
 
     # the trimmed code, its neighbour towards the calibration's null, the code of the quad current's
     # null where it is neither, and the middle code untrimmed
@@ -351,8 +356,9 @@ def main():
     show("calibration_to_use_steps", in_phase - residual)
     show("suppression_trimmed_dbc", -20 * np.log10(abs(ratios["trimmed"])))
     by_code = {run_code: ratios[label] for label, run_code in runs}
-    show("suppression_current_dbc", -20 * np.log10(abs(by_code[current_code])))
-    show("suppression_readings_dbc", worse_suppression(ratios["trimmed"], by_code[current_code]))
+    if not layout:
+        show("suppression_current_dbc", -20 * np.log10(abs(by_code[current_code])))
+        show("suppression_readings_dbc", worse_suppression(ratios["trimmed"], by_code[current_code]))
     # The DAC's levels are odd multiples of a unit, so a core without offset lies half a step from
     # every code. The carrier at the calibration's own null leaves that step out: it is what the
     # circuit alone adds to the trim.

@@ -108,7 +108,7 @@ def study(folder, header, netlist, label, group):
     os.environ["SIGNOFF_NETLIST"] = str(work / "cells.spice")
     os.environ["SIGNOFF_HEADER"] = str(work / "header.spice")
 
-    calibration = ngspice.run(work, "calibration", carrier.calibration_deck(carrier.quad_branches(carrier.core_devices())))
+    calibration = ngspice.run(work, "calibration", carrier.calibration_deck())
     code, swings, step_v = carrier.null_code(calibration)
     residual = swings[code] / step_v * np.sign(swings[31] - swings[0])
     code = min(max(code, 1), 30)

@@ -168,7 +168,7 @@ and at the middle code. carrier_trimmed judges the first, carrier_readings the w
 readings' codes. The two neighbouring codes split the trimmed carrier into a part in phase with a
 DAC step and a part in quadrature, both printed in steps, and the in-phase part less the
 calibration's residual is what the DC null cannot see (calibration_to_use_steps). It runs on the core's schematic leaves, and
-carrier_layout runs the same deck on the extracted core without mismatch. quad_current gives the branch currents and the
+carrier_layout runs the same deck on the extracted core without mismatch, reading the calibration swing alone. quad_current gives the branch currents and the
 least current of each quad half at -16 dBm. skewed_gain and skewed_p1db run conversion and p1db
 on the kit's fs and sf sections. passives runs the dac_range deck at each corner with the resistor, capacitor and HBT
 sections moved to the other side of their spread. s11_crossings runs the s11 deck once at each

@@ -178,8 +178,8 @@ signoff/mixer.toml`, both extracted core).
 doc/compression.txt (`make compression`).*
 
 The p1db bench stops at -10 dBm, where no corner has lost 1 dB. `make compression` carries the
-sweep on at tt: the transistors (extracted core) reach their 1 dB point at -5.41 dBm, and the
-model at -7.97 dBm. The model compresses 2.6 dB early, so its compression is a lower bound of the
+sweep on at tt: the transistors (extracted core) reach their 1 dB point at -5.81 dBm, and the
+model at -8.35 dBm. The model compresses 2.5 dB early, so its compression is a lower bound of the
 circuit's. doc/design-notes.md gives the reason.
 
 ![Carrier suppression before and after trim](carrier.png)
@@ -298,16 +298,16 @@ The estimate leaves out:
 ## Runs on the model
 
 These runs are too long for transistors, so they use the Verilog-A model fitted at tt (`signoff
-sim signoff/mixer.toml model --corner tt`, whose gain was within 0.31 dB of the extracted core's at
+sim signoff/mixer.toml model --corner tt`, whose gain was within 0.36 dB of the extracted core's at
 7 GHz in that fit). Their figures and the commands that made them are in doc/two-tone.txt, doc/multitone.txt
 and doc/compression.txt.
 
 | Run | Condition | Result |
 |---|---|---|
-| Two-tone | 250 and 260 MHz at -20 dBm a tone, LO 6.5 GHz | IM3 -47.1 dBc, OIP3 -0.1 dBm, IIP3 3.5 dBm |
-| Two-tone | the same at -30 dBm a tone | IM3 -68.9 dBc (3.18 dB per dB of drive) |
-| Multi-tone | 121 tones at 4.125 MHz spacing, 12.4 to 507.4 MHz, -20 dBm in all, seeded phases | mean tone gain -3.56 dB, in-band ripple 0.33 dB, carrier -37.0 dBc against the summed tones |
-| Compression | 500 MHz to 7 GHz | 1 dB point at -7.97 dBm (model), -5.41 dBm on the transistors |
+| Two-tone | 250 and 260 MHz at -20 dBm a tone, LO 6.5 GHz | IM3 -43.0 dBc, OIP3 -2.5 dBm, IIP3 1.5 dBm |
+| Two-tone | the same at -30 dBm a tone | IM3 -63.5 dBc (3.04 dB per dB of drive) |
+| Multi-tone | 121 tones at 4.125 MHz spacing, 12.4 to 507.4 MHz, -20 dBm in all, seeded phases | mean tone gain -3.86 dB, in-band ripple 0.38 dB, carrier -38.1 dBc against the summed tones |
+| Compression | 500 MHz to 7 GHz | 1 dB point at -8.35 dBm (model), -5.81 dBm on the transistors |
 
 ## Using the model
 
@@ -402,5 +402,5 @@ The model does not cover:
 - the calibration pins, and the trim pins other than through `code`
 - LO feedthrough away from 6.5 GHz, because gft and cft are found from the carrier at that LO alone
 - the IF port above the baseband, where the follower's single lag no longer stands for the circuit
-- compression: the model's 1 dB point is 2.6 dB below the circuit's at tt (doc/compression.txt),
+- compression: the model's 1 dB point is 2.5 dB below the circuit's at tt (doc/compression.txt),
   since its follower does not clip as the circuit's does
