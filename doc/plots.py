@@ -357,15 +357,18 @@ def run_commit(run):
         return done.stdout.strip()
     commit = git("rev-parse", "--short=7", "HEAD")
     changed = git("status", "--porcelain", "--untracked-files=no")
-    return commit + (" with uncommitted changes" if changed else "")
+    top = Path(git("rev-parse", "--show-toplevel")).resolve()
+    place = os.path.relpath(run, top) + ("" if top == ROOT.resolve() else " of another checkout")
+    return commit + (" with uncommitted changes" if changed else ""), place
 
 
 def results_block(run):
     """The line that names the run and its commit, then the results table."""
     table = results_table(run)
     report = json.loads((run / "report.json").read_text())
+    commit, place = run_commit(run)
     first = (f"{WRITTEN_BY} from the whole run `{RUN_COMMAND}` of {file_date(run / 'report.json')} "
-             f"on commit {run_commit(run)} ({os.path.relpath(run, ROOT)}), verdict SIGNOFF {report['verdict']}.")
+             f"on commit {commit} ({place}), verdict SIGNOFF {report['verdict']}.")
     return [first, "", *table]
 
 

@@ -31,7 +31,7 @@ The IF port is matched by feedback, not by a resistor. Each transconductor devic
 PMOS source follower that feeds its drain back to the IF pin through RF, so the pin looks like
 R0 = (1/gm9 + RF) / (1 + A) in series with a small inductance, where A is the loop gain from the pin
 to the follower source. The PMOS injection adds about 1 mA a side at the M1 drains and the trim DAC
-another 0.26 mA, so the transconductor runs at more current than the quad and its loads carry. The
+another 0.25 mA, so the transconductor runs at more current than the quad and its loads carry. The
 bias cell holds the reference, its start-up, the mirrors and a 1:8 replica of the input stage that
 sets vcm_if for the DAC. Its common-mode servo keeps the IF pins at that level with the LO running
 by moving the quad's LO common mode, and its return loop keeps the M1 drains at the replica's
@@ -95,43 +95,50 @@ A 1 dB compression point of "-10 or better" means the gain had not fallen by 1 d
 top of the p1db sweep. Rows marked pending are listed in signoff/pending with their reasons, and a
 row that reads "not in this run" was added to the configuration after the run.
 
-Written by doc/plots.py from the whole run `signoff run signoff/mixer.toml` of 2026-12-26 (build/signoff/mixer), verdict SIGNOFF OPEN.
+Written by doc/plots.py from the whole run `signoff run signoff/mixer.toml` of 2026-12-26 on commit 6eed833 (build/signoff/mixer of another checkout), verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| if_s11 | at most -10 dB | -13.58 | -12.57 | -14.79 | extracted | met |
-| usb_gain | at least -8 dB | -4.423 | -4.194 | -4.96 | extracted | met |
-| gm_flatness | at most 1.5 dB | 0.05173 | 0.08778 | 0.02914 | extracted | met |
-| carrier_trimmed | at least 35 dBc | 40.85 (sample 8) | 36.83 (sample 2) | 36.29 (sample 9) | schematic | met |
+| if_s11 | at most -10 dB | -15.22 | -14.62 | -16.58 | extracted | met |
+| usb_gain | at least -8 dB | -4.76 | -4.592 | -5.299 | extracted | met |
+| gm_flatness | at most 1.5 dB | 0.05432 | 0.07798 | 0.0383 | extracted | met |
+| carrier_trimmed | at least 35 dBc | 36.09 (sample 2) | 37.42 (sample 10) | 38.1 (sample 6) | schematic | met |
 | ip1db | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
-| dc_power | at most 20 mW | 17.1 | not judged | not judged | extracted | met |
-| bias_startup | at most 5 % | 0.001269 | 0.001949 | 0.001139 | extracted | met |
-| function_tt | at least -8 dB | -3.706 | not judged | not judged | extracted | met |
-| function | at least -8 dB | -3.706 | -3.445 | -4.256 | extracted | met |
-| fb_stability | at least 45 deg | 134.6 | 156.2 | 124.3 | extracted | met |
-| cm_stability | at least 45 deg | 79.32 | 81.02 | 78.98 | extracted | met |
-| model_agreement | at most 1 dB | 0.3027 | 0.521 | 0.07492 | model and extracted | met |
-| dac_loop_stability (own) | at least 45 deg | 79.37 | 81.52 | 74.91 | extracted | met |
-| dac_step (own) | at most 0.75 mV | 0.6854 | 0.6675 | 0.7162 | extracted | met |
-| dac_range (own) | at least 10 mV | 10.51 | 10.15 | 11.03 | extracted | met |
-| dac_step_passives (own) | at most 0.75 mV | 0.6932 | 0.6649 | 0.7367 | extracted | met |
-| dac_range_passives (own) | at least 10 mV | 10.36 | 10.09 | 11.35 | extracted | met |
-| if_s11_passives (own) | at most -10 dB | -11.42 | -18.97 | -10.19 | extracted | met |
-| carrier_layout (own) | at least 45 dBc | 72.39 | 70.23 | 74.15 | extracted | met |
-| quad_current (own) | at least 0.5 mA | 0.1782 | 0.0627 | 0.345 | extracted | missed, pending |
-| usb_gain_dac_cm (own) | at least -8 dB | -5.137 (dac_cm_error=0.02) | -5.022 (dac_cm_error=0.02) | -5.619 (dac_cm_error=0.02) | extracted | met |
+| dc_power | at most 20 mW | 18.09 | not judged | not judged | extracted | met |
+| bias_startup | at most 5 % | 0.001595 | 0.05797 | 0.001008 | extracted | met |
+| function_tt | at least -8 dB | -4.043 | not judged | not judged | extracted | met |
+| function | at least -8 dB | -4.043 | -3.869 | -4.594 | extracted | met |
+| fb_stability | at least 45 deg | 130.3 | 139.1 | 128.9 | extracted | met |
+| cm_stability | at least 45 deg | 63.5 | 64.55 | 64.32 | extracted | met |
+| model_agreement | at most 1 dB | 0.3589 | 0.4856 | 0.18 | model and extracted | met |
+| return_loop_stability (own) | at least 45 deg | 75.79 | 76.78 | 76.48 | extracted | met |
+| return_loop_offset (own) | -10 to 10 mV | -6.974 (sample 6) | -5.904 (sample 6) | -8.398 (sample 6) | schematic | met |
+| dac_step (own) | at most 0.75 mV | 0.6737 | 0.6737 | 0.6762 | extracted | met |
+| dac_range (own) | at least 10 mV | 10.44 | 10.44 | 10.48 | extracted | met |
+| dac_step_passives (own) | at most 0.75 mV | 0.6913 | 0.7281 | 0.6572 | extracted | met |
+| dac_range_passives (own) | at least 10 mV | 10.26 | 11.28 | 10.18 | extracted | met |
+| dac_d1 (own) | at most 0.01 steps | 0.0003888 | 0.0007188 | 0.0003939 | extracted | met |
+| if_s11_passives (own) | at most -10 dB | -12.75 | -22.9 | -11.2 | extracted | met |
+| carrier_readings (own) | at least 35 dBc | 36.09 (sample 2) | 36.3 (sample 4) | 38.1 (sample 6) | schematic | met |
+| if_s11_crossings (own) | at most -10 dB | -9.635 | not judged | not judged | extracted | missed, pending |
+| carrier_layout (own) | at least 45 dBc | 64.6 | 65.06 | 66.07 | extracted | met |
+| quad_current (own) | at least 0.5 mA | 0.1631 | 0.06479 | 0.3186 | extracted | missed, pending |
+| usb_gain_dac_cm (own) | at least -8 dB | -4.796 (dac_cm_error=0.02) | -4.617 (dac_cm_error=0.02) | -5.369 (dac_cm_error=0.02) | extracted | met |
 | ip1db_dac_cm (own) | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
-| usb_gain_skewed (own) | at least -8 dB | -4.455 | -4.234 | -5.126 | extracted | met |
+| follower_current_dac_cm (own) | at least 0.3 mA | 0.794 (dac_cm_error=-0.02) | 0.4176 (dac_cm_error=-0.02) | 1.275 (dac_cm_error=-0.02) | extracted | met |
+| m1_headroom_dac_cm (own) | at least 0 mV | 56.63 (dac_cm_error=0.02) | 29.22 (dac_cm_error=0.02) | 77.44 (dac_cm_error=0.02) | extracted | met |
+| if_s11_dac_cm (own) | at most -10 dB | -15.01 (dac_cm_error=-0.02) | -14.43 (dac_cm_error=-0.02) | -16.15 (dac_cm_error=-0.02) | extracted | met |
+| usb_gain_skewed (own) | at least -8 dB | -4.778 | -4.602 | -5.496 | extracted | met |
 | ip1db_skewed (own) | at least -16 dBm | -10 or better | -10 or better | -10 or better | extracted | met |
-| model_gain (own) | at least -8 dB | -3.414 | -2.971 | -4.335 | model | met |
-| model_s11 (own) | at most -10 dB | -12.78 | -12.27 | -13.08 | model | met |
-| model_carrier (own) | at least 35 dBc | 37.62 | 38.65 | 36.61 | model | met |
-| model_carrier_agreement (own) | at most 3 dB | 0.1894 | 0.8349 | 0.1059 | model | met |
-| carrier_untrimmed (stretch) | none | 14.66 (sample 9) | 14.49 (sample 9) | 15.89 (sample 9) | schematic | measured (stretch) |
-| carrier_trimmed_40 (stretch) | at least 40 dBc | 40.85 (sample 8) | 36.83 (sample 2) | 36.29 (sample 9) | schematic | missed (stretch), 10 of 30 samples outside |
-| nf_dsb (stretch) | at most 12 dB | 7.255 | 6.698 | 7.909 | extracted | met (stretch) |
-| gain_change_16dbm (own) (stretch) | -0.5 to 0.5 dB | -0.04793 | 0.1003 | -0.1024 | extracted | met (stretch) |
-| gain_change_16dbm_dac_cm (own) (stretch) | -0.5 to 0.5 dB | -0.1575 (dac_cm_error=0.02) | 0.7589 (dac_cm_error=-0.02) | -0.1841 (dac_cm_error=0.02) | extracted | missed (stretch) |
+| model_gain (own) | at least -8 dB | -3.693 | -3.405 | -4.418 | model | met |
+| model_s11 (own) | at most -10 dB | -14.43 | -14.26 | -15.12 | model | met |
+| model_carrier (own) | at least 35 dBc | 37.39 | 38.12 | 36.88 | model | met |
+| model_carrier_agreement (own) | at most 3 dB | 0.5705 | 0.4825 | 0.3404 | model | met |
+| carrier_untrimmed (stretch) | none | 14.75 (sample 9) | 14.37 (sample 9) | 15.96 (sample 9) | schematic | measured (stretch) |
+| carrier_trimmed_40 (stretch) | at least 40 dBc | 36.09 (sample 2) | 37.42 (sample 10) | 38.1 (sample 6) | schematic | missed (stretch), 9 of 30 samples outside |
+| nf_dsb (stretch) | at most 12 dB | 7.485 | 6.828 | 8.218 | extracted | met (stretch) |
+| gain_change_16dbm (own) (stretch) | -0.5 to 0.5 dB | -0.07126 | -0.0489 | -0.09032 | extracted | met (stretch) |
+| gain_change_16dbm_dac_cm (own) (stretch) | -0.5 to 0.5 dB | -0.07222 (dac_cm_error=0.02) | -0.05173 (dac_cm_error=0.02) | -0.0903 (dac_cm_error=0.02) | extracted | met (stretch) |
 
 ### Beyond the three corners
 
@@ -166,9 +173,9 @@ baseband is shaded and the -10 dB limit is dashed.*
 500 MHz at -20 dBm available and LO -3 dBm, from `make gain-sweep` (extracted core). The figures
 are in [gain_sweep.txt](gain_sweep.txt), and the -8 dB limit is dashed.*
 
-In the sweep of 2026-12-25 the gain rises with frequency at every corner, by about 1.5 dB from 6.0 to
-8.5 GHz, and is lowest at ff_hot and 6.0 GHz (-5.48 dB). Its ends and its 7 GHz point agree with the
-conversion bench of the whole run to 0.001 dB (`make gain-sweep` and `signoff run
+In the sweep of 2026-12-26 the gain rises with frequency at every corner, by about 1.3 dB from 6.0 to
+8.5 GHz, and is lowest at ff_hot and 6.0 GHz (-5.30 dB). Its ends and its 7 GHz point agree with the
+conversion bench of the whole run to the sweep's two decimals (`make gain-sweep` and `signoff run
 signoff/mixer.toml`, both extracted core).
 
 ![Gain against available IF power](compression.png)
@@ -261,7 +268,7 @@ above the mean power. At the -20 dBm average of the gain rows the peaks therefor
 
 The gain now falls slowly with level at every corner, whatever the DAC's common mode within its
 tolerance: from -30 dBm it changes by -0.04 to -0.09 dB at -16 dBm, -0.13 to -0.25 dB at -12 dBm
-and -0.18 to -0.43 dB at -10 dBm at tt, ss_cold and ff_hot with the DAC common mode 20 mV either
+and -0.18 to -0.42 dB at -10 dBm at tt, ss_cold and ff_hot with the DAC common mode 20 mV either
 side (p1db bench, extracted core, `signoff sim signoff/mixer.toml p1db --corner tt,ss_cold,ff_hot`).
 The rows gain_change_16dbm and gain_change_16dbm_dac_cm hold the change to -16 dBm within +/-0.5 dB
 as stretch rows. Before the return loop the gain at ss_cold rose with level instead, by 0.80 dB at
@@ -282,7 +289,7 @@ at 290 K is found. Their ratio is the noise figure of the steered stage. We add 
 (10 log10(pi^2/8)) for an ideal commutating quad, which passes white noise at full power but only
 2/pi of the signal amplitude into each sideband, and the sum is nf_dsb.
 
-The whole run gave 7.26, 6.70 and 7.91 dB at tt, ss_cold and ff_hot (extracted core), against
+The whole run gave 7.49, 6.83 and 8.22 dB at tt, ss_cold and ff_hot (extracted core), against
 the stretch limit of 12 dB.
 
 The estimate leaves out:
@@ -351,12 +358,12 @@ complete card, with `code` at the code that nulls the model's own carrier. A tra
 should take the card of the corner it runs at, since no parameter follows supply or temperature.
 
 The bench also prints the R0 and L0 that the circuit's port shows in the .ac (param_r0, param_l0)
-and those of the model's port (model_r0_ohm, model_l0_nh). In the whole run they were 73.0, 77.1
-and 69.0 ohm with 2.15, 2.13 and 2.11 nH on the extracted core at tt, ss_cold and ff_hot, and
-77.9, 80.1 and 76.9 ohm with 1.35, 1.42 and 1.16 nH on the model. The model's single follower lag
-gives about two thirds of the circuit's L0. The model's worst S11 in the baseband reads -12.78,
--12.27 and -13.08 dB, against the circuit's -13.58, -12.57 and -14.79 dB (if_s11, extracted core),
-so the model is up to 1.7 dB pessimistic on the match.
+and those of the model's port (model_r0_ohm, model_l0_nh). In the whole run they were 67.6, 69.3
+and 64.1 ohm with 2.14, 2.18 and 2.05 nH on the extracted core at tt, ss_cold and ff_hot, and
+71.5, 71.9 and 69.6 ohm with 1.46, 1.60 and 1.29 nH on the model. The model's single follower lag
+gives about two thirds of the circuit's L0. The model's worst S11 in the baseband reads -14.43,
+-14.26 and -15.12 dB, against the circuit's -15.22, -14.62 and -16.58 dB (if_s11, extracted core),
+so the model is up to 1.5 dB pessimistic on the match.
 
 | Parameter | Unit | Meaning |
 |---|---|---|

@@ -659,6 +659,19 @@ biased apart from d1 below about 1 MHz, the tails would be current sources at DC
 mismatch would no longer move their balance through the loop. That changes the follower loop and
 its operating point, so it needs its own review.
 
+**Bench time with the second reading.** The calibration deck's second bisection adds about seven
+operating points a sample, and the carrier runs one more transient where the two readings pick
+codes that are not neighbours; s11_crossings adds 30 short .ac runs. `.ci/run` on a clean clone of
+6eed833 with an empty HOME took 46.5 min on 8 cores and 285 CPU-minutes of user time, with the
+machine otherwise idle. By the run folders' times, p1db took 80.5 minutes, skewed_p1db 52.6,
+conversion 43.9, skewed_gain 33.2, model 25.7, carrier 23.7, carrier_layout 10.3, quad_current
+5.7, s11_crossings 1.4 and the rest under 3 each. The benches that did not change took 1.2 to 1.7
+times the times that the earlier notes give: one conversion run at tt alone took 5.7 CPU-minutes on
+the same day, against about 3 then (`signoff sim signoff/mixer.toml conversion --corner tt`), so
+this machine ran slower. The run is over the aims of 40 minutes and 200 CPU-minutes, and a 2-core
+machine of this speed would pass the 120-minute limit of a CI run; the p1db sweeps are the largest
+share to cut.
+
 ## IF match at the crossings of supply and temperature
 
 **S11 missed -10 dB slow and hot at the low supply.** The own row if_s11_crossings runs the s11 deck
