@@ -90,12 +90,10 @@ CROSSING_BENCHES := s11 gm_flat loop cm_loop return_loop dac_range dac_d1 startu
 crossings: deps netlists layout model
 	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
 
-# every crossing of supply and temperature with typical, slow and fast MOS, the passives following the
-# MOS: the carrier with its 10 samples on the schematic leaves (about 130 CPU-minutes)
-SUPPLY_CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low
-
+# the carrier with its 10 samples on the schematic leaves at the three corners and, by the corners
+# of carrier_readings_crossings, at every crossing of supply and temperature (about 130 CPU-minutes)
 carrier-crossings: deps netlists
-	signoff sim studies/crossings.toml carrier --corner tt,ss_cold,ff_hot,$(SUPPLY_CROSSINGS) --out build/carrier-crossings
+	signoff sim studies/crossings.toml carrier --out build/carrier-crossings
 
 # the drawn core extracted with its wire resistance too, at typical; the capacitance-only figures
 # are those of the same benches on signoff/mixer.toml

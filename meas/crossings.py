@@ -1,6 +1,7 @@
 """IF S11 at the crossings of supply and temperature that the three corners leave out."""
 
 import re
+import tomllib
 from pathlib import Path
 
 from .errors import MeasurementError, command
@@ -8,25 +9,34 @@ from .passives import swapped_header
 from .post import header_and_netlist, run_folder
 from .skewed import MOS_LIB, deck_text, run_bench
 
-# every crossing of 1.14 and 1.26 V with -20 and 85 C, for tt, ss and ff MOS, the passives following
-# the MOS as at the three corners; ss_cold and ff_hot are two of them and run in the corner rows
-CROSSINGS = {
-    "tt_cold_low": ("tt", 1.14, -20),
-    "tt_cold_high": ("tt", 1.26, -20),
-    "tt_hot_low": ("tt", 1.14, 85),
-    "tt_hot_high": ("tt", 1.26, 85),
-    "ss_cold_high": ("ss", 1.26, -20),
-    "ss_hot_low": ("ss", 1.14, 85),
-    "ss_hot_high": ("ss", 1.26, 85),
-    "ff_cold_low": ("ff", 1.14, -20),
-    "ff_cold_high": ("ff", 1.26, -20),
-    "ff_hot_low": ("ff", 1.14, 85),
-}
+ROOT = Path(__file__).resolve().parent.parent
+STUDY = ROOT / "studies" / "crossings.toml"
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 DAC_CM_ERRORS = (-0.02, 0.0, 0.02)
 DIODE_LIB = re.compile(r"^(\.lib\s+\S*cornerDIO\.lib\s+)dio_\w+\s*$", re.MULTILINE)
 TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
 VDD = re.compile(r"^(\.param\s+.*\bvdd\s*=\s*)[^\s]+", re.MULTILINE | re.IGNORECASE)
+
+
+def supply_crossings(study=STUDY):
+    """The study's corners at both ends of supply and temperature whose passives follow the MOS.
+
+    ss_cold and ff_hot are two of them and stand in the locked corners, so they run in the corner rows.
+    """
+    try:
+        corners = tomllib.loads(Path(study).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read the crossings from {study}: {error}") from None
+    found = {}
+    for corner in corners:
+        process = corner.get("process")
+        sides = {corner.get(section, "typ") for section in ("res", "cap", "hbt")}
+        if (process in PASSIVES and sides == {PASSIVES[process]} and corner.get("vdd") in (1.14, 1.26)
+                and corner.get("temp") in (-20, 85)):
+            found[corner["name"]] = (process, corner["vdd"], corner["temp"])
+    if not found:
+        raise MeasurementError(f"{study} holds no crossing of supply and temperature")
+    return found
 
 
 def crossing_header(text, process, vdd, temp, dac_cm_error):
@@ -59,9 +69,10 @@ def main():
     top = run_folder()
     header, netlist = header_and_netlist()
     header_text = Path(header).read_text()
+    crossings = supply_crossings()
     results = {}
     # one ngspice run at a time, since signoff has already handed out the cores
-    for name, (process, vdd, temp) in CROSSINGS.items():
+    for name, (process, vdd, temp) in crossings.items():
         for error in DAC_CM_ERRORS:
             folder = top / f"{name}_dac_cm_{error:+.2f}"
             folder.mkdir(exist_ok=True)
@@ -71,7 +82,7 @@ def main():
             if "s11_max_db" not in figures:
                 raise MeasurementError(f"the s11 post printed no s11_max_db in {folder}")
             results[name, error] = figures["s11_max_db"]
-    for name in CROSSINGS:
+    for name in crossings:
         print(f"s11_max_db_{name} = {max(results[name, error] for error in DAC_CM_ERRORS):.6g}")
     value, (name, error) = worst(results)
     print(f"s11_max_db = {value:.6g}")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from meas.crossings import CROSSINGS, crossing_header, worst
+from meas.crossings import crossing_header, supply_crossings, worst
 from meas.errors import MeasurementError
 
 HEADER = (Path(__file__).parent / "cases" / "header_ss_cold.spice").read_text()
@@ -37,10 +37,49 @@ def test_typical_takes_typical_passives():
 
 
 def test_every_crossing_of_supply_and_temperature_but_the_two_corners():
-    cases = {(process, vdd, temp) for process, vdd, temp in CROSSINGS.values()}
+    cases = set(supply_crossings().values())
     assert len(cases) == 10
     assert ("ss", 1.14, -20) not in cases and ("ff", 1.26, 85) not in cases
-    assert ("ss", 1.14, 85) in cases
+    assert ("ss", 1.14, 85) in cases and ("ff", 1.14, 85) in cases and ("tt", 1.26, -20) in cases
+
+
+def test_passive_crossings_and_inner_corners_are_left_out(tmp_path):
+    study = tmp_path / "study.toml"
+    study.write_text("""
+[[corner]]
+name = "ss_cold_bcs"
+process = "ss"
+vdd = 1.14
+temp = -20
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "tt_mid"
+process = "tt"
+vdd = 1.2
+temp = 85
+
+[[corner]]
+name = "ff_cold_low"
+process = "ff"
+vdd = 1.14
+temp = -20
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+""")
+    assert supply_crossings(study) == {"ff_cold_low": ("ff", 1.14, -20)}
+
+
+def test_a_study_without_crossings_fails(tmp_path):
+    study = tmp_path / "study.toml"
+    study.write_text("")
+    with pytest.raises(MeasurementError):
+        supply_crossings(study)
+    with pytest.raises(MeasurementError):
+        supply_crossings(tmp_path / "missing.toml")
 
 
 def test_header_with_mismatch_or_without_its_lines_fails():

@@ -31,7 +31,7 @@ The IF port is matched by feedback, not by a resistor. Each transconductor devic
 PMOS source follower that feeds its drain back to the IF pin through RF, so the pin looks like
 R0 = (1/gm9 + RF) / (1 + A) in series with a small inductance, where A is the loop gain from the pin
 to the follower source. The PMOS injection adds about 1 mA a side at the M1 drains and the trim DAC
-another 0.25 mA, so the transconductor runs at more current than the quad and its loads carry. The
+about 0.24 mA more, so the transconductor runs at more current than the quad and its loads carry. The
 bias cell holds the reference, its start-up, the mirrors and a 1:8 replica of the input stage that
 sets vcm_if for the DAC. Its common-mode servo keeps the IF pins at that level with the LO running
 by moving the quad's LO common mode, and its return loop keeps the M1 drains at the replica's

@@ -613,13 +613,15 @@ dac_step and dac_range rows also missed at the crossings (`signoff sim studies/c
 dac_range` at the 13 corners and crossings, extracted core). The pin transconductance falls about
 24 % from -20 to 85 C, as rsil rises, while the reference current of vdd/8 across a quarter rsil
 and three quarters rppd fell only 9 %. The rest of the trimmed carrier comes from the quad's own
-mismatch: `make carrier-study` on the failing samples showed that with the quad's draws off the
+mismatch: the carrier study (meas.carrier_study, in a one-off copy of studies/carrier.toml with
+three of the crossings, samples 1, 2 and 10) showed that with the quad's draws off the
 calibration-to-use difference falls from up to 0.15 step to 0.02 step and the quadrature part from
 about -43 to -65 dBc or less. One-off runs with one switch changed in a nominal circuit (schematic
 leaves, tt) put it in the kit's length draw, not the threshold draw: 2 nm on M3 gave 0.08 step in
 quadrature and 0.03 to 0.06 step of calibration-to-use difference, while a threshold shift of a few
-mV (20 mV on its bulk) gave neither. The quadrature part did not move with the LO level (-3 dBm +/-3 dB) nor with the
-switch width at 0.18 um, and fell by a fifth with a quarter less quad current.
+mV (20 mV on its bulk) gave neither. The quadrature part did not move with the LO level (-3 dBm
++/-3 dB) nor with the switch width at 0.18 um, and fell by a fifth with a quarter less quad
+current.
 
 Three attempts:
 1. (kept) The DAC reference is 85 % rsil (RDAC, 2.0 kohm) and 15 % rppd (RDACP, 354 ohm), so the
@@ -667,7 +669,8 @@ machine otherwise idle. By the run folders' times, p1db took 80.5 minutes, skewe
 conversion 43.9, skewed_gain 33.2, model 25.7, carrier 23.7, carrier_layout 10.3, quad_current
 5.7, s11_crossings 1.4 and the rest under 3 each. The benches that did not change took 1.2 to 1.7
 times the times that the earlier notes give: one conversion run at tt alone took 5.7 CPU-minutes on
-the same day, against about 3 then (`signoff sim signoff/mixer.toml conversion --corner tt`), so
+the same day, against about 3 then (`signoff sim signoff/mixer.toml conversion --corner tt --at
+dac_cm_error=0 -j 1`), so
 this machine ran slower. The run is over the aims of 40 minutes and 200 CPU-minutes, and a 2-core
 machine of this speed would pass the 120-minute limit of a CI run; the p1db sweeps are the largest
 share to cut.
@@ -685,8 +688,8 @@ with cold and fast with hot, so no corner had rsil high at both its process and 
 The cause is that R0 follows rsil. 1/gm9 follows the constant-gm reference's rsil, RF is rsil, and
 the loop gain A barely moves, so R0 = (1/gm9 + RF) / (1 + A) read 65.7 ohm at tt and 87.5 ohm at
 slow, 85 C, 1.14 V in the .ac of the schematic leaves, with 1/gm9 45 and 63 ohm in their operating
-point, RF 109 and 146 ohm by the kit's rsil model, and so A 1.35 and 1.39. rsil moves 35 % up there (wcs and 85 C), and R0 centred
-near 66 ohm at tt leaves no room for that. The follower's current there (1.05 mA against 1.49 mA at
+point, RF 109 and 146 ohm by the kit's rsil model, and so A 1.35 and 1.39. rsil moves 35 % up
+there (wcs and 85 C), and R0 centred near 66 ohm at tt leaves no room for that. The follower's current there (1.05 mA against 1.49 mA at
 tt) falls with the constant-gm current as much as with its vdd/R share. M11 also sat within 15 mV
 of saturation there (0.318 V across it against 0.303 V), so any more follower or level-shift
 current would push it into triode.
@@ -943,7 +946,7 @@ now keeps stderr in its own file.
 **The long compression sweep stops at -2 dBm.** On the circuit with the return loop, `make
 compression` failed at its 0 dBm level: the IF common mode sat 3.94 mV from its LO-off value, so
 the servo had not settled in the window and the post refused the level (transistor sweep at tt,
-extracted core). The transistors' 1 dB point lies near -5.4 dBm, so the sweep now ends at -2 dBm.
+extracted core). The transistors' 1 dB point lies near -5.8 dBm, so the sweep now ends at -2 dBm.
 
 **Bench time with the return loop and the PMOS trim DAC.** In that clean-clone run the benches
 took, by their run folders, 67.3 CPU-minutes for p1db (nine sweeps, now with the device probes at
