@@ -9,7 +9,7 @@ with its wire resistance and of the model added rows 33 to 43, and a review of t
 repair rows 44 to 48. The return loop that mends rows 33, 34 and 44 to 46 was reviewed once more
 before it was built, by one reviewer, by reading and hand calculation (rows 49 to 57). Rows 19 to
 23, 36 to 42, 47 and 48 belong to work that is not built yet (the trim search, the power-down mode,
-the core's redrawn wiring and the model fitted again), and say so. Rows 58 and 59 are faults found
+the core's redrawn wiring and the model fitted again), and say so. Rows 58 to 60 are faults found
 later at the crossings of supply and temperature. Each finding below gives the failing case, how bad it
 is, what was done, and the bench or row that covers it. Benches are in ``benches/`` and rows in
 ``signoff/mixer.toml`` and its locked limits.
@@ -435,3 +435,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
      - Not mended: R0 centred lower costs carrier_trimmed at tt; RF in rppd needs a new level-shift
        base.
      - if_s11_crossings (pending).
+   * - 60
+     - The step change moved carrier misses to samples that held: 33.28 dBc at fast, -20 C, 1.26 V.
+     - high
+     - Not mended: the switches' own term, not the follower loop; three attempts on it recorded.
+     - carrier_readings_crossings (pending).

@@ -656,10 +656,56 @@ at its trimmed code read 36.54 dBc in the bench's window and 36.65 dBc at 296 ns
 loop moved d1 by under 2 mV (schematic leaves), so the 8 ns runs read the settled carrier within
 about 0.1 dB.
 
-A remedy would take the calibration-to-use difference out at its source: with the follower's gate
-biased apart from d1 below about 1 MHz, the tails would be current sources at DC and a switch's
-mismatch would no longer move their balance through the loop. That changes the follower loop and
-its operating point, so it needs its own review.
+**The kept step moved the misses.** The DAC reference change above mended the three samples that
+missed hot at 1.14 V, but samples that held before now miss at crossings where all ten held: sample 1
+at typical, 85 C, 1.26 V (34.50 dBc) and at fast, -20 C, 1.14 and 1.26 V (34.72 and 33.28 dBc), with
+sample 7 at typical, 85 C, 1.26 V at 35.04 dBc (`signoff sim studies/crossings.toml carrier --corner
+ff_cold_high,tt_hot_high` and `--corner ff_hot_low,ff_cold_low`, schematic leaves, the circuit as it
+stands). A new step puts
+every sample's DC null elsewhere against the codes, so other samples land where the switches' term
+adds to the half step. The three attempts below were aimed at that term itself.
+
+**Where the switches' term comes from.** On the circuit as it stands, 20 samples at typical, 85 C,
+1.26 V and fast, -20 C, 1.26 V (`signoff sim studies/crossings.toml carrier --corner
+ff_cold_high,tt_hot_high`, schematic leaves) show that it is not the tails' balance. The quad's DC
+difference with the LO running (quad_dc_steps) lies within 0.05 step of the calibration's residual in
+every sample, and d1's differential level moves by under 0.1 mV from calibration to use, which through
+the follower loop and M1's output conductance is a few hundredths of a step. The term is made in the
+switching itself. One-off runs of the nominal circuit at tt with one switch changed
+(`signoff sim signoff/mixer.toml carrier --corner tt --samples 0`, M3 edited in a copy, schematic
+leaves) split it. Unchanged, the calibration-to-use difference read +0.003 step and the quadrature
+part -0.006 step. With M3 2 nm longer: -0.037 and -0.084 step. With M3 1.1 % wider (the same change
+of gate area): +0.054 and -0.093 step. Both together: +0.017 and -0.177 step. The quadrature part
+follows the switch's gate area, so it is the channel charge that the LO pumps into the outputs, and
+the in-phase part follows the current factor, which the two changes move in opposite directions.
+In the 20 samples the in-phase part has the quadrature part's sign every time and 0.28 to 1.21 times
+its size (median 0.47), so a sample whose quadrature part is large also carries the larger
+calibration-to-use difference.
+
+Three attempts at it, none kept (doc/attempts/carrier_readings_crossings_4.md to _6.md; the parts in
+steps of the circuit as it stands, rms over the 20 samples above, against 0.086 step
+calibration-to-use difference and 0.189 step quadrature):
+4. The follower's gates biased apart from d1 below 0.2 MHz: 4 pF from each d1 to its gate and
+   400 kohm from each gate to both d1 nodes, so that the gates follow d1's common mode at every
+   frequency and its difference only above the corner. The DC loop no longer divides the DAC's
+   current, so the step grew 1.49 times and the DAC reference was lengthened by as much. With the
+   gates' differential level settled in the bench, the parts read 0.093 and 0.196 step: the loop did
+   not carry them. The nulls moved against the codes, and the step against the sideband came out 0.3
+   to 0.9 dB smaller; over the 13 corners and crossings 1 of 130 samples missed, fast, 85 C, 1.14 V
+   sample 10 at 34.88 dBc, which reads 40.20 dBc on the circuit as it stands (the runs above).
+5. Smaller switches: 40/0.13, 30/0.13, 30/0.18 and 40/0.18 um turn the term towards the in-phase part
+   and leave its size within 10 % (0.187 to 0.196 step rms of both parts against 0.208). 40/0.13 um
+   held the named samples but dropped typical, 85 C, 1.26 V sample 8 from 43.02 to 33.89 dBc.
+6. 21 % less quad current (RQ 160 to 213 um): both parts fell by about a fifth (0.069 and 0.148
+   step), the one lever that moved the term's size, but fast, -20 C, 1.26 V sample 1 still read
+   33.64 dBc and sample 4 fell from 35.68 to 34.55 dBc.
+
+Why it stays out of reach: at 1.26 V the step that the +/-10 mV range needs leaves half a step at
+-35.9 dBc where R0 is lowest (carrier_step_dbc -29.9 dBc, fast, -20 C, 1.26 V). A sample whose DC
+null falls half-way between two codes then holds 35 dBc only with an in-phase part under about 0.03
+step beside 0.17 step in quadrature, while the switches' term is 0.1 to 0.3 step and falls only as
+the quad's current. The row stays in signoff/pending with its best figure, and the datasheet says
+where carrier_trimmed fails.
 
 **Bench time with the second reading.** The calibration deck's second bisection adds about seven
 operating points a sample, and the carrier runs one more transient where the two readings pick
@@ -702,8 +748,8 @@ Three attempts, none kept (doc/attempts/if_s11_crossings_1.md to _3.md):
    slow, 85 C, 1.14 V: the drain control's output ran to its rail and M11 left saturation.
 3. Quad switches at 45/0.18 um for more loop gain gained 0.27 dB: -9.93 dB with the DAC 20 mV low.
 
-A fix that holds both rows needs the carrier's margin first (the remedy above), then R0 centred
-lower, or a level-shift bias whose base follows an RF in rppd. The row stays in signoff/pending.
+A fix that holds both rows needs the carrier's margin first, which the switches' own term takes
+(above), then R0 centred lower, or a level-shift bias whose base follows an RF in rppd. The row stays in signoff/pending.
 
 ## Wire loads on the schematic leaves
 
