@@ -668,19 +668,20 @@ adds to the half step. The three attempts below were aimed at that term itself.
 **Where the switches' term comes from.** On the circuit as it stands, 20 samples at typical, 85 C,
 1.26 V and fast, -20 C, 1.26 V (`signoff sim studies/crossings.toml carrier --corner
 ff_cold_high,tt_hot_high`, schematic leaves) show that it is not the tails' balance. The quad's DC
-difference with the LO running (quad_dc_steps) lies within 0.05 step of the calibration's residual in
-every sample, and d1's differential level moves by under 0.1 mV from calibration to use, which through
-the follower loop and M1's output conductance is a few hundredths of a step. The term is made in the
-switching itself. One-off runs of the nominal circuit at tt with one switch changed
-(`signoff sim signoff/mixer.toml carrier --corner tt --samples 0`, M3 edited in a copy, schematic
-leaves) split it. Unchanged, the calibration-to-use difference read +0.003 step and the quadrature
-part -0.006 step. With M3 2 nm longer: -0.037 and -0.084 step. With M3 1.1 % wider (the same change
-of gate area): +0.054 and -0.093 step. Both together: +0.017 and -0.177 step. The quadrature part
-follows the switch's gate area, so it is the channel charge that the LO pumps into the outputs, and
-the in-phase part follows the current factor, which the two changes move in opposite directions.
-In the 20 samples the in-phase part has the quadrature part's sign every time and 0.28 to 1.21 times
-its size (median 0.47), so a sample whose quadrature part is large also carries the larger
-calibration-to-use difference.
+difference with the LO running (quad_dc_steps) lies within 0.05 step of the calibration's residual
+in every sample, and in the seven samples whose d1 was read from the runs' waveforms, d1's
+differential level moves by under 0.1 mV from calibration to use, which through the follower loop
+and M1's output conductance is, by estimate, a few hundredths of a step. The term is made in the
+switching itself. One-off runs of the nominal circuit at tt with one switch changed (`signoff sim
+signoff/mixer.toml carrier --corner tt --samples 0`, M3 edited in a copy, schematic leaves) split
+it. Unchanged, the calibration-to-use difference read +0.003 step and the quadrature part -0.006
+step. Against that, M3 2 nm longer moved them by -0.037 and -0.084 step, M3 1.1 % wider (the same
+change of gate area) by +0.054 and -0.093 step, and both together by +0.017 and -0.177 step. The
+quadrature part follows the switch's gate area, which points to the channel charge that the LO pumps
+into the outputs, and the in-phase part follows the current factor, which the two changes move in
+opposite directions. In the 20 samples the in-phase part has the quadrature part's sign every time
+and 0.28 to 1.21 times its size (median 0.47), so a sample whose quadrature part is large also
+carries the larger calibration-to-use difference.
 
 Three attempts at it, none kept (doc/attempts/carrier_readings_crossings_4.md to _6.md; the parts in
 steps of the circuit as it stands, rms over the 20 samples above, against 0.086 step
