@@ -436,7 +436,8 @@ is, what was done, and the bench or row that covers it. Benches are in ``benches
        base.
      - if_s11_crossings (pending).
    * - 60
-     - The step change moved carrier misses to samples that held: 33.28 dBc at fast, -20 C, 1.26 V.
+     - The step change moved the carrier misses rather than removing them: 33.28 dBc at fast, -20 C,
+       1.26 V.
      - high
      - Not mended: the switches' own term, not the follower loop; three attempts on it recorded.
      - carrier_readings_crossings (pending).

@@ -656,14 +656,14 @@ at its trimmed code read 36.54 dBc in the bench's window and 36.65 dBc at 296 ns
 loop moved d1 by under 2 mV (schematic leaves), so the 8 ns runs read the settled carrier within
 about 0.1 dB.
 
-**The kept step moved the misses.** The DAC reference change above mended the three samples that
-missed hot at 1.14 V, but samples that held before now miss at crossings where all ten held: sample 1
-at typical, 85 C, 1.26 V (34.50 dBc) and at fast, -20 C, 1.14 and 1.26 V (34.72 and 33.28 dBc), with
-sample 7 at typical, 85 C, 1.26 V at 35.04 dBc (`signoff sim studies/crossings.toml carrier --corner
-ff_cold_high,tt_hot_high` and `--corner ff_hot_low,ff_cold_low`, schematic leaves, the circuit as it
-stands). A new step puts
-every sample's DC null elsewhere against the codes, so other samples land where the switches' term
-adds to the half step. The three attempts below were aimed at that term itself.
+**The kept step moved the misses.** The DAC reference change above mended fast, 85 C, 1.14 V sample
+10 (33.11 dBc before, 40.20 dBc now), but the misses moved rather than fell: on the circuit as it
+stands sample 1 misses at typical, 85 C, 1.26 V (34.50 dBc) and at fast, -20 C, 1.14 and 1.26 V
+(34.72 and 33.28 dBc), and sample 7 at typical, 85 C, 1.26 V reads 35.04 dBc (`signoff sim
+studies/crossings.toml carrier --corner ff_cold_high,tt_hot_high` and `--corner
+ff_hot_low,ff_cold_low`, schematic leaves). A new step puts every sample's DC null elsewhere against
+the codes, so other samples land where the switches' term adds to the half step. The three attempts
+below were aimed at that term itself.
 
 **Where the switches' term comes from.** On the circuit as it stands, 20 samples at typical, 85 C,
 1.26 V and fast, -20 C, 1.26 V (`signoff sim studies/crossings.toml carrier --corner
@@ -702,7 +702,8 @@ calibration-to-use difference and 0.189 step quadrature):
    33.64 dBc and sample 4 fell from 35.68 to 34.55 dBc.
 
 Why it stays out of reach: at 1.26 V the step that the +/-10 mV range needs leaves half a step at
--35.9 dBc where R0 is lowest (carrier_step_dbc -29.9 dBc, fast, -20 C, 1.26 V). A sample whose DC
+-35.9 dBc where R0 is lowest (carrier_step_dbc -29.9 dBc, fast, -20 C, 1.26 V, the runs above,
+schematic leaves). A sample whose DC
 null falls half-way between two codes then holds 35 dBc only with an in-phase part under about 0.03
 step beside 0.17 step in quadrature, while the switches' term is 0.1 to 0.3 step and falls only as
 the quad's current. The row stays in signoff/pending with its best figure, and the datasheet says
@@ -750,7 +751,8 @@ Three attempts, none kept (doc/attempts/if_s11_crossings_1.md to _3.md):
 3. Quad switches at 45/0.18 um for more loop gain gained 0.27 dB: -9.93 dB with the DAC 20 mV low.
 
 A fix that holds both rows needs the carrier's margin first, which the switches' own term takes
-(above), then R0 centred lower, or a level-shift bias whose base follows an RF in rppd. The row stays in signoff/pending.
+(above), then R0 centred lower, or a level-shift bias whose base follows an RF in rppd. The row
+stays in signoff/pending.
 
 ## Wire loads on the schematic leaves
 
@@ -1208,3 +1210,20 @@ GDS, raw or extraction file is committed.
 rsil and rppd make thermal noise in .noise: a 695 ohm rsil and a 2.7 kohm rppd gave 3.39 and
 6.61 nV/rtHz, their 4kTR values. rsil keeps its temperature coefficient: the same resistor reads
 695 ohm at 27 C and 821 ohm at 85 C, +3100 ppm/K. Both were one-off decks outside the project.
+
+## Review of the switches' carrier term record
+
+A read of the change since e15caa9 (the diffs of doc/attempts/carrier_readings_crossings_4.md to
+_6.md, doc/design-notes.md, doc/design_review.rst, signoff/pending and studies/crossings.toml; no
+circuit, bench, layout or test file changed) found these, all in the record, none in the design:
+- **A claim no run made.** The notes and design review row 60 said the kept DAC reference moved the
+  misses "to samples that held"; no figure recorded in the project gives those samples on the
+  circuit before that change, so the text now names only what the runs read: fast, 85 C, 1.14 V sample 10 mended
+  (33.11 to 40.20 dBc) and the samples that miss now.
+- **Figures without their view.** The half step's -29.9 dBc and the quad's current at -16 dBm in
+  attempt 6 did not say schematic or extracted; they now do. Attempt 4 said the rescale brought the
+  step back without its figure; it now gives 5.82 against 5.63 mV, and attempt 6 gives the quad's
+  1.5 mA as the design ratio beside the 21 % that the loads' drop measured.
+Nothing else was found in what was read: no device, ideal element or m= entered the IP (attempt 4's
+ideal parts lived only in a one-off netlist), no source level or bench changed, the pending row has
+its failing figure under it (make carrier-crossings), and no GDS, raw or extraction file is committed.

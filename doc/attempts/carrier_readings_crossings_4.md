@@ -5,7 +5,8 @@ gate (fgp, fgn), and 400 kohm from each gate to each of the two drains, so that 
 common mode at every frequency and its difference only above about 0.2 MHz; the tails are then
 current sources at DC for a difference at d1. The DC loop no longer divides the DAC's current, so the
 step at the load grew 1.49 times (calibration step 5.63 to 8.41 mV, fast, -20 C, 1.26 V, sample 1),
-and RDAC and RDACP were lengthened by 1.49 times to bring it back. The carrier bench settled the
+and RDAC and RDACP were lengthened by 1.49 times to bring it back (5.82 mV against 5.63 mV at the
+same sample). The carrier bench settled the
 gates' differential level on its LO-on trial runs (a 1 ps source in series with the gates' resistors
 in the one-off netlist), to 0.05 mV or less in the read window.
 

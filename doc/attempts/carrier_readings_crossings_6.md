@@ -1,7 +1,8 @@
 # carrier_readings_crossings, attempt 6: a quarter less current in the quad
 
 Change: RQ, the rsil resistor that sets the quad's share (vdd/8 across it), from 160 to 213 um, so
-that the quad carries about 1.5 mA a side in place of 2.0 mA at tt, on the circuit as it stands. The
+that the quad carries about 1.5 mA a side in place of 2.0 mA at tt by the design ratio, on the
+circuit as it stands. The
 injection and the follower were left as they are.
 
 Figures: 20 samples at typical, 85 C, 1.26 V and fast, -20 C, 1.26 V (one-off configuration,
@@ -12,4 +13,4 @@ stands: calibration-to-use difference rms 0.069 step (max 0.118) against 0.086 (
 rms 0.148 step (max 0.211) against 0.189 (0.268). Two of 20 samples still missed: 33.64 dBc at fast,
 -20 C, 1.26 V sample 1 (33.28 before), and 34.55 dBc at the same crossing's sample 4, which held at
 35.68 dBc before. The term falls only as the quad current, and the quad's current at -16 dBm is
-already under its own limit (quad_current, pending), so the change was not kept.
+already under its own limit (quad_current, pending, extracted core), so the change was not kept.
